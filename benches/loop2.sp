@@ -1,0 +1,114 @@
+ks_integrator2 differential and common-mode loop gain in the integration phase
+
+* The loops close inside the cell, so no wire can be broken from here. Each loop is taken instead as the return
+* ratio of the amplifier, from two-port admittances measured on identical copies with both ports forced by
+* sources (ports reached through the cell's net names). The network is passive, so its forward admittance
+* equals the measured reverse one, and the amplifier's own transconductance is the difference.
+* Copies a and b: port 1 is the ota input (sumn - sump), port 2 the output (OUTP - OUTN).
+* Copies c and d: port 1 is cmc, port 2 the output common mode.
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vrefp refp_source 0 1.2
+rrefp refp_source vrefp 100
+crefp vrefp 0 100p
+vrefn refn_source 0 0.6
+rrefn refn_source vrefn 100
+crefn vrefn 0 100p
+vinp inp_source 0 0.9
+rinp inp_source inp 1k
+vinn inn_source 0 0.9
+rinn inn_source inn 1k
+
+* integration phase held: P2 and P2E high, the others low
+vlow low 0 0
+vhigh high 0 {vdd}
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+vp2e p2e 0 {vdd}
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+
+.subckt loop2_copy vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outp outn vcm vcmi
+xbias vdd 0 pd vrefp vrefn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibp2 ibn2 outp outn p1 p1b p1e p2 p2b p2e
++ low high low high rst rstb ks_integrator2
+* diodes on the unused bias pair
+xibp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xibn1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ks_comparator input
+ccmpp outp 0 15f
+ccmpn outn 0 15f
+.ends
+
+xa vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outpa outna vcma vcmia loop2_copy
+xb vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outpb outnb vcmb vcmib loop2_copy
+xc vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outpc outnc vcmc vcmic loop2_copy
+xd vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outpd outnd vcmd vcmid loop2_copy
+
+* copy a: differential drive at the ota input, output held
+vasp xa.xdut.sump vcmia dc 0 ac 0.5 180
+vasn xa.xdut.sumn vcmia dc 0 ac 0.5
+vaop outpa vcma dc 0
+vaon outna vcma dc 0
+la xa.xdut.cmc xa.xdut.cmref 1e12
+
+* copy b: differential drive at the output, ota input held
+vbsp xb.xdut.sump vcmib dc 0
+vbsn xb.xdut.sumn vcmib dc 0
+vbop outpb vcmb dc 0 ac 0.5
+vbon outnb vcmb dc 0 ac 0.5 180
+lb xb.xdut.cmc xb.xdut.cmref 1e12
+
+* copy c: drive at cmc, outputs held; the summing nodes find their level through inductors
+vcc xc.xdut.cmc xc.xdut.cmref dc 0 ac 1
+vcop outpc vcmc dc 0
+vcon outnc vcmc dc 0
+lcp xc.xdut.sump vcmic 1e12
+lcn xc.xdut.sumn vcmic 1e12
+
+* copy d: common-mode drive at the output, cmc held
+vdc xd.xdut.cmc xd.xdut.cmref dc 0
+vdop outpd vcmd dc 0 ac 1
+vdon outnd vcmd dc 0 ac 1
+ldp xd.xdut.sump vcmid 1e12
+ldn xd.xdut.sumn vcmid 1e12
+
+.control
+ac dec 20 1 1g
+
+* port admittances, currents taken into the cell
+let y11 = (i(vasp) - i(vasn)) / 2
+let y21 = (i(vaon) - i(vaop)) / 2
+let y22 = (i(vbon) - i(vbop)) / 2
+let y12 = (i(vbsp) - i(vbsn)) / 2
+let amp = (y21 - y12) * y11 / (y11 * y22 - y12 * y12)
+let loop = -(y21 - y12) * y12 / (y11 * y22 - y12 * y12)
+
+let c11 = -i(vcc)
+let c21 = -i(vcop) - i(vcon)
+let c22 = -i(vdop) - i(vdon)
+let c12 = -i(vdc)
+let cmloop = -(c21 - c12) * c12 / (c11 * c22 - c12 * c12)
+
+* phases wrapped into (-360, 0] at the crossing, so an unstable loop reads below zero
+let amp_db = db(amp)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let cm_db = db(cmloop)
+let cm_deg = 180 / pi * cph(cmloop)
+meas ac dc_gain_db find amp_db at=1
+meas ac loop_gain_db find loop_db at=1
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg at=unity_hz
+meas ac cm_unity_hz when cm_db=0 fall=1
+meas ac cm_unity_deg find cm_deg at=cm_unity_hz
+let phase_margin_deg = 180 + unity_deg - 360 * ceil(unity_deg / 360)
+let cm_phase_margin_deg = 180 + cm_unity_deg - 360 * ceil(cm_unity_deg / 360)
+print dc_gain_db loop_gain_db unity_hz phase_margin_deg cm_unity_hz cm_phase_margin_deg
+.endc
+
+.end

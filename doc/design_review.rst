@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before circuit design, and the findings below were fixed in the architecture. Later findings from simulation and from a second reading of the plan are added at the end with the same columns. A row whose test is not built yet names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - With the left plates shorted and floating during integration, nothing sets the summing-node common mode. After a power-down reset it follows the output to about 0.86 V and cuts off the PMOS pair at slow for milliseconds.
+     - serious
+     - Left plates of Cs1, the DAC caps, Cs2 and Cdac2 go to VCM during integration, and the resets tie the summing nodes to VCMI and the outputs to VCM.
+     - ``modulator`` and ``wakeup`` print ``sum1_cm_error_mv`` and ``sum2_cm_error_mv`` (at most 50 mV from VCMI from 600 us after release) and the modulator prints ``sum1_cm_drift_mv`` and ``sum2_cm_drift_mv`` (at most 5 mV over the window), as project rows.
+   * - F2
+     - At VCMI = 0.4 V the PMOS pair needs 1.67 V against 1.52 V available at ss, 1.62 V, -20 C, so the tail is in triode.
+     - serious
+     - VCMI = 0.2 V.
+     - ``headroom`` prints ``ota1_tail_margin_v`` and ``ota2_tail_margin_v`` at slow and fast, with the summing node at VCMI and VCMI ± 0.15 V (at least 0.1 V).
+   * - F3
+     - Mismatch of the two half-size DAC caps adds a white error of about 75 dB SNDR at three sigma.
+     - serious
+     - First-order two-element shaping: a toggle in ``ks_clocks`` gives the +1 of each unequal pair to the cap that did not take the last one.
+     - ``clocks`` prints ``assignment_errors`` for a fixed bit pattern. The model's shaping-on and shaping-off runs at ±3 sigma are pending (``model``).
+   * - F4
+     - At g = 0.5 the SQNR budget fails, and g = 1 overloads the inner loop.
+     - serious
+     - Target g near 0.75, chosen by the coefficient script under swing and stability bounds (see F11).
+     - ``make coefficients`` prints SQNR against level and the peak of a2 u1 / b2. The model's per-non-ideality runs are pending (``model``).
+   * - F5
+     - A noise row built from .noise plus switch kT/C misses the sampled OTA thermal noise and reads about 34 uVrms where the truth is about 39 uVrms at fast.
+     - serious
+     - A three-term budget at fast, and long, low-gm folding and load devices in OTA1.
+     - ``noise`` prints ``input_noise_uvrms`` with ``ktc_uvrms``, ``sampled_ota_uvrms`` and ``inband_ota_uvrms``. ``tests/test_noise.py`` holds the known-answer cases.
+   * - F6
+     - Bias start-up, the synchroniser and a slow CMFB preset together take 600 to 650 us.
+     - serious
+     - A 16-cycle wake counter holds the resets while the bias starts and the CMFB capacitors are preset. Both CMFBs refresh every fast cycle with a refresh capacitor at least a quarter of the main one.
+     - ``wakeup`` after 1 ms of power-down, final taken as the mean of the last 16 strobes (``final_span_mv``).
+   * - F7
+     - A bitstream mean over K slow cycles carries the change of u1 across the window, so two identical converters can differ by 0.0105.
+     - serious
+     - Windows start on a cycle-A P1 edge and are counted in cycles. Agreement means are corrected by the change of u1.
+     - ``tests/test_measure.py`` (corrected mean on the ideal loop and on an eight-bit cycle, both alignments and both orders). ``modulator`` prints ``shifted_mean_difference`` for the window moved by one slow cycle.
+   * - F8
+     - A 5.12 ms full-modulator transient costs far more CPU than planned, and a clock block of kit cells can dominate it.
+     - serious
+     - ``ks_clocks`` was timed alone over 32 cycles before the benches were written, decks set a maximum step of 1 us, and agreement and mismatch runs are shortened.
+     - ``.ci/run`` prints the CPU time of every ngspice run and the wall time of the whole run.
+   * - F9
+     - Transmission gates near 0.9 V are weak at slow, so a 0.5 pF cap settles to only 0.2% in one phase.
+     - minor
+     - Every switch is sized at slow.
+     - ``switches`` prints ``ron_max_kohm`` for each switch type and ``tau_fraction`` (at most 1/15 at slow).
+   * - F10
+     - The capacitor area leaves out the dummy ring.
+     - minor
+     - The datasheet takes the area from the drawn bounding box.
+     - Pending until ``ks_integrator1`` is drawn (``layout_ks_integrator1``).
+   * - F11
+     - The coefficient script's bound of 0.85 on the peak of a2 u1 / b2 cannot hold with g near 0.75. The quantisation part of u1 makes the peak about 1.7 g at -6 dBFS, so the bound allows only g = 0.44 and about 69 dB of ideal SQNR, which fails the 72 dB row before any thermal noise.
+     - serious
+     - The swings that the bound protects are bounded directly: u1 within ±0.55 V at -6 dBFS, u2 within 80% of OTA2's ±0.7 V up to -3 dBFS, and the loop stable to -3 dBFS. g is held at 0.75 (a1 = 1/2, a2 = 3/8, b2 = 1/4), where the ideal SQNR is 74.6 dB at -6 dBFS. This changes a constraint of the plan and has not had an independent review.
+     - ``make coefficients`` prints every candidate against all four bounds and the chosen set.
+   * - F12
+     - The DAC cap charged in cycle A had its reference switch open at the end of A,P1 while the shared top plate was still held at VCMI, so that switch's charge landed in the sample and the cycle-B cap's did not. The 0.08 to 0.19% slot mismatch follows the time slot, not the cap, so the shaping toggle cannot remove it, and it is of the size that costs about 75 dB of SNDR.
+     - serious
+     - Both DAC caps are charged in B,P1 from a held copy of y[2k] and the live y[2k+1], and every reference select falls with P1, after the top-plate switches. The cap assignment of the toggle is unchanged.
+     - ``clocks`` prints ``reference_lag_ns`` (reference switches off after the top-plate switch, at least 0.5 ns) and ``assignment_errors`` for the new timing.
+   * - C1
+     - Integrator 1 corrects only the mean of each bit pair, so the order within a pair is free and the raw bitstream is only first-order shaped: a sinc3 on raw BIT gives about 51 dB at -6 dBFS against 74.6 dB on pair means (``make coefficients``). Nothing told the decimator which bits form a pair.
+     - serious
+     - ``ks_clocks`` brings the cycle flag out as the pin CYCLE_A. The decimator must replace the two bits of each slow cycle by their mean ahead of the sinc3, and SNDR is measured on that same sequence.
+     - The pin is in ``ks_modulator`` and the coefficient script prints both columns. The decimator is pending (``decimator``, ``case_pair_mean``).
+   * - C2
+     - With +1/-1 bits an all-ones stream (positive full scale or a large electrode offset) sums to 128^3 = 2^21 after the sinc3 and wraps to negative full scale in a signed 22-bit word.
+     - serious
+     - DATA is two's complement with +1/-1 weighting, computed on 23 bits and saturated to 22.
+     - Pending with the decimator (``decimator``, ``case_full_scale_wrap``). Its bench must hold all-ones and all-zeros cases.

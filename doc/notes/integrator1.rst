@@ -1,0 +1,35 @@
+Integrator 1 design notes
+=========================
+
+DAC cap of cycle A is not bottom-plate sampled
+----------------------------------------------
+
+The cap that takes y[2k] is charged in A,P1, and its reference switch opens at the end of A,P1 while S1E still holds
+the shared top plate at VCMI. The charge of that switch therefore lands in the sample, and the cap charged in cycle B
+(whose switch opens after S1E) does not carry it. The error follows the time slot, not the cap, so the A/B toggle does
+not shape it. A transient of ks_integrator1 alone on ideal phases with zero input and the bit pairs (+1,-1) and
+(-1,+1) showed v1 moving by 0.62 mV per slow cycle at tt with 4/0.15 transmission gates as reference switches, a
+mismatch between the two slots of 0.41%. Single minimum devices (an nfet to VREFN, a pfet to VREFP) cut it to the
+values below, which are still of the order of the 0.126% that the design review gives as the three-sigma cap mismatch.
+
++--------+----------------------------+-----------------------------------------+
+| corner | slot mismatch, phase table | slot mismatch, selects held to B,P1 end |
++========+============================+=========================================+
+| tt     | 0.13%                      | 0.000%                                  |
++--------+----------------------------+-----------------------------------------+
+| slow   | 0.082%                     | 0.000%                                  |
++--------+----------------------------+-----------------------------------------+
+| fast   | 0.19%                      | 0.000%                                  |
++--------+----------------------------+-----------------------------------------+
+
+The same run with the select of the cycle-A cap kept high until the end of B,P1 (the reference is driven again in B,P1
+and the switch opens after S1E) shows no slot error at any corner. ks_clocks now charges both caps in B,P1, the first
+from a held copy of y[2k], and drops every reference select one gate after P1 falls, so both switches open after S1E.
+ks_integrator1 is unchanged.
+
+Minimum refresh switch on the output side
+-----------------------------------------
+
+With 0.42/0.15 gates between the outputs and the refresh caps, a transient with full DAC steps at tt gave an
+integrator gain 0.14% high. With 1/0.15 gates it is 0.03% high at tt. The control side keeps minimum gates, because
+their charge goes into cmc.

@@ -1,0 +1,184 @@
+"""Figures of the transistor-level modulator decks from their wrdata records.
+
+python3 -m klover.measure modulator|wakeup [folder]
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from klover.waveform import WaveformError, crossings, read_table, sample
+
+FAST_PERIOD = 1 / 64000
+FULL_SCALE_V = 0.6
+A1 = 0.5
+
+WINDOW_AFTER = 620e-6
+SETTLE_CYCLES = 32
+AVERAGE_CYCLES = 256
+CM_BY = 600e-6
+BIT_DELAY = 1e-6
+STROBE_LEAD = 100e-9
+WAKE_TOLERANCE = 10e-3
+FINAL_STROBES = 16
+
+
+def clock_edges(table):
+    clock = table["clk"]
+    return crossings(table["time"], clock, 0.5 * clock.max())
+
+
+def cycle_a_edges(table, edges):
+    """P1 edges that open a cycle A, from the CYCLE_A output sampled just after each edge."""
+    flag = table["cycle_a"]
+    level = sample(table["time"], flag, edges + BIT_DELAY)
+    return edges[level > 0.5 * flag.max()]
+
+
+def bits_at(table, edges):
+    bit = table["bit"]
+    return (sample(table["time"], bit, edges + BIT_DELAY) > 0.5 * bit.max()).astype(float)
+
+
+def corrected_mean(bits, u1_start, u1_end, a1=A1):
+    """Bit mean (0 to 1) over whole slow cycles, corrected by the change of integrator 1's state.
+
+    bits holds an even count of fast-cycle bits starting on a cycle A; u1 is v1
+    over the 0.6 V reference, read at the end of B,P2 on each side of the window.  Over K slow cycles the pair mean equals x - (u1[K] - u1[0]) / (a1 K)."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size == 0 or bits.size % 2:
+        raise WaveformError(f"a corrected mean needs whole slow cycles, not {bits.size} bits")
+    slow_cycles = bits.size // 2
+    return bits.mean() + (u1_end - u1_start) / (2 * a1 * slow_cycles)
+
+
+def window(table, after=WINDOW_AFTER, settle=SETTLE_CYCLES, count=AVERAGE_CYCLES):
+    """Fast P1 edges of the averaging window: the first cycle-A edge after `after`, plus settle cycles."""
+    edges = clock_edges(table)
+    openers = cycle_a_edges(table, edges)
+    openers = openers[openers >= after]
+    if openers.size == 0:
+        raise WaveformError(f"no cycle-A P1 edge after {after * 1e6:.0f} us")
+    first = int(np.searchsorted(edges, openers[0] - 1e-9)) + settle
+    if first + count >= len(edges):
+        raise WaveformError(f"the record holds {len(edges) - first} fast cycles after the settle, "
+                            f"and the window needs {count + 1}")
+    chosen = edges[first:first + count + 1]
+    if np.any(np.abs(np.diff(chosen) - FAST_PERIOD) > 0.01 * FAST_PERIOD):
+        raise WaveformError("the clock edges in the window are not one fast period apart")
+    return chosen
+
+
+def common_mode_strobes(table, positive, negative, edges):
+    """Common mode of a node pair at the end of each P2 (just before each P1 edge)."""
+    at = edges - STROBE_LEAD
+    return 0.5 * (sample(table["time"], table[positive], at) + sample(table["time"], table[negative], at))
+
+
+def window_mean(table, edges):
+    """(plain, corrected) bit means over the fast cycles that start at edges[:-1]."""
+    bits = bits_at(table, edges[:-1])
+    u1_start, u1_end = sample(table["time"], table["v1"], [edges[0] - STROBE_LEAD, edges[-1] - STROBE_LEAD]) / FULL_SCALE_V
+    return bits.mean(), corrected_mean(bits, u1_start, u1_end)
+
+
+def modulator_figures(table):
+    edges = window(table)
+    plain, corrected = window_mean(table, edges)
+    # the same window one slow cycle later must agree once corrected
+    _, shifted = window_mean(table, window(table, settle=SETTLE_CYCLES + 2))
+    charge = sample(table["time"], table["charge"], [edges[0], edges[-1]])
+    figures = {
+        "bit_mean": plain,
+        "bit_mean_corrected": corrected,
+        "shifted_mean_difference": abs(shifted - corrected),
+        "supply_current_ua": (charge[1] - charge[0]) / (edges[-1] - edges[0]) * 1e6,
+        "window_start_us": edges[0] * 1e6,
+    }
+
+    figures |= summing_node_errors(table, release_time(table))
+    for stage in ("1", "2"):
+        in_window = common_mode_strobes(table, f"sum{stage}p", f"sum{stage}n", edges)
+        figures[f"sum{stage}_cm_drift_mv"] = np.ptp(in_window) * 1e3
+    return figures
+
+
+def release_time(table):
+    release = crossings(table["time"], table["pd"], 0.5 * table["pd"].max(), rising=False)
+    if release.size != 1:
+        raise WaveformError(f"PD falls {release.size} times in the record; the deck needs exactly one release")
+    return release[0]
+
+
+def summing_node_errors(table, release):
+    """Largest distance of each summing-node common mode from VCMI, over the P2 ends from CM_BY after release."""
+    edges = clock_edges(table)
+    late = edges[edges - STROBE_LEAD >= release + CM_BY]
+    if late.size == 0:
+        raise WaveformError(f"the record ends before {CM_BY * 1e6:.0f} us after the release")
+    figures = {}
+    for stage in ("1", "2"):
+        reference = sample(table["time"], table["vcmi"], late - STROBE_LEAD)
+        common = common_mode_strobes(table, f"sum{stage}p", f"sum{stage}n", late)
+        figures[f"sum{stage}_cm_error_mv"] = np.max(np.abs(common - reference)) * 1e3
+    return figures
+
+
+def settling_time(times, values, tolerance=WAKE_TOLERANCE, final_count=FINAL_STROBES):
+    """(time, final, span): the first strobe after which every strobe stays within tolerance of final."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if values.size < 2 * final_count:
+        raise WaveformError(f"{values.size} strobes are too few to take a final value from the last {final_count}")
+    final = values[-final_count:].mean()
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    settled_from = 0 if outside.size == 0 else outside[-1] + 1
+    if settled_from > values.size - final_count:
+        raise WaveformError("the strobes do not stay within tolerance of their final value before the record ends")
+    return times[settled_from], final, np.ptp(values[-final_count:])
+
+
+def wakeup_figures(table):
+    release = release_time(table)
+    edges = clock_edges(table)
+    edges = edges[edges - STROBE_LEAD > release]
+    times = edges - STROBE_LEAD
+    figures, worst = {}, 0.0
+    for stage in ("1", "2"):
+        common = common_mode_strobes(table, f"out{stage}p", f"out{stage}n", edges)
+        settled, final, span = settling_time(times, common)
+        figures[f"out{stage}_wake_us"] = (settled - release) * 1e6
+        figures[f"out{stage}_final_v"] = final
+        worst = max(worst, span)
+    figures["wakeup_us"] = max(figures["out1_wake_us"], figures["out2_wake_us"])
+    figures["final_span_mv"] = worst * 1e3
+    return figures | summing_node_errors(table, release)
+
+
+BENCHES = {
+    "modulator": ("modulator.dat", ("time", "clk", "pd", "cycle_a", "bit", "v1", "charge", "vcmi",
+                                    "sum1p", "sum1n", "sum2p", "sum2n"), modulator_figures),
+    "wakeup": ("wakeup.dat", ("time", "clk", "pd", "vcmi", "out1p", "out1n", "out2p", "out2n",
+                              "sum1p", "sum1n", "sum2p", "sum2n"), wakeup_figures),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m klover.measure {'|'.join(BENCHES)} [folder]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    name, columns, figures = BENCHES[argv[0]]
+    try:
+        values = figures(read_table(folder / name, columns))
+    except WaveformError as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
