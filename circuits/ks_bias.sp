@@ -96,4 +96,12 @@ Xcvcm1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; four 1 pF units
 Xcvcm2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 Xcvcm3 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 Xcvcm4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
+
+* wiring to the integrators
+Cwire_vcm VCM VSS 50f ; wire load estimate, remove once drawn
+Cwire_vcmi VCMI VSS 50f ; wire load estimate, remove once drawn
+Cwire_ibp1 IBP1 VSS 20f ; wire load estimate, remove once drawn
+Cwire_ibn1 IBN1 VSS 20f ; wire load estimate, remove once drawn
+Cwire_ibp2 IBP2 VSS 20f ; wire load estimate, remove once drawn
+Cwire_ibn2 IBN2 VSS 20f ; wire load estimate, remove once drawn
 .ends

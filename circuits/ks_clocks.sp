@@ -63,6 +63,35 @@ xdbpb DBP VSS VSS VDD VDD DBPB sky130_fd_sc_hd__inv_1 ; complement
 xdbn lateb CYCLE_A bitb VSS VSS VDD VDD DBN sky130_fd_sc_hd__nor3_1 ; cap B to -1 in B,P1
 xdbnb DBN VSS VSS VDD VDD DBNB sky130_fd_sc_hd__inv_1 ; complement
 
+* wiring to the integrators and the comparator
+Cwire_p1 P1 VSS 20f ; wire load estimate, remove once drawn
+Cwire_p1b P1B VSS 20f ; wire load estimate, remove once drawn
+Cwire_p1e P1E VSS 20f ; wire load estimate, remove once drawn
+Cwire_p2 P2 VSS 20f ; wire load estimate, remove once drawn
+Cwire_p2b P2B VSS 20f ; wire load estimate, remove once drawn
+Cwire_p2e P2E VSS 20f ; wire load estimate, remove once drawn
+Cwire_cmp CMP VSS 20f ; wire load estimate, remove once drawn
+Cwire_s1 S1 VSS 30f ; wire load estimate, remove once drawn
+Cwire_s1b S1B VSS 30f ; wire load estimate, remove once drawn
+Cwire_s1e S1E VSS 30f ; wire load estimate, remove once drawn
+Cwire_i1 I1 VSS 30f ; wire load estimate, remove once drawn
+Cwire_i1b I1B VSS 30f ; wire load estimate, remove once drawn
+Cwire_i1e I1E VSS 30f ; wire load estimate, remove once drawn
+Cwire_dap DAP VSS 30f ; wire load estimate, remove once drawn
+Cwire_dapb DAPB VSS 30f ; wire load estimate, remove once drawn
+Cwire_dan DAN VSS 30f ; wire load estimate, remove once drawn
+Cwire_danb DANB VSS 30f ; wire load estimate, remove once drawn
+Cwire_dbp DBP VSS 30f ; wire load estimate, remove once drawn
+Cwire_dbpb DBPB VSS 30f ; wire load estimate, remove once drawn
+Cwire_dbn DBN VSS 30f ; wire load estimate, remove once drawn
+Cwire_dbnb DBNB VSS 30f ; wire load estimate, remove once drawn
+Cwire_d2p D2P VSS 20f ; wire load estimate, remove once drawn
+Cwire_d2pb D2PB VSS 20f ; wire load estimate, remove once drawn
+Cwire_d2n D2N VSS 20f ; wire load estimate, remove once drawn
+Cwire_d2nb D2NB VSS 20f ; wire load estimate, remove once drawn
+Cwire_rst RST VSS 30f ; wire load estimate, remove once drawn
+Cwire_rstb RSTB VSS 30f ; wire load estimate, remove once drawn
+
 * bit pin
 xbit Y VSS VSS VDD VDD BIT sky130_fd_sc_hd__buf_1 ; keeps the pin load off the comparator latch
 .ends

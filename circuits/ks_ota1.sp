@@ -72,4 +72,9 @@ XLN ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=
 XQP OUTP vbp2 ldp VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1 weak inversion
 XQN OUTN vbp2 ldn VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1
 
+* internal wiring
+Cwire_tail tail VSS 5f ; wire load estimate, remove once drawn
+Cwire_foldp foldp VSS 5f ; wire load estimate, remove once drawn
+Cwire_foldn foldn VSS 5f ; wire load estimate, remove once drawn
+
 .ends

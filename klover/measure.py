@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from klover import print_figures
 from klover.waveform import WaveformError, crossings, read_table, sample
 
 FAST_PERIOD = 1 / 64000
@@ -175,8 +176,7 @@ def main(argv=None):
     except WaveformError as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

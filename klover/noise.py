@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from klover import print_figures
+
 BOLTZMANN = 1.380649e-23
 SLOW_RATE = 32000.0
 BAND = (1.0, 250.0)
@@ -222,8 +224,7 @@ def main():
     except (NoiseError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(values)
     return 0
 
 
