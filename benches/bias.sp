@@ -64,6 +64,7 @@ let supply_ua = abs(supply) * 1e6
 let ibp_ua = abs(ibp) * 1e6
 let ibn_ua = abs(ibn) * 1e6
 print core_ua supply_ua ibp_ua ibn_ua
+rusage time
 .endc
 
 .end

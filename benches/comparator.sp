@@ -81,6 +81,7 @@ let kickback_diff_mv = kick_diff * 1e3
 meas tran supply avg i(vsupply) from=17.625u to=64.5u
 let supply_ua = abs(supply) * 1e6
 print decision_ns kickback_mv kickback_diff_mv supply_ua
+rusage time
 .endc
 
 .end

@@ -34,6 +34,7 @@ let margin2 = v(vdd) - v(x2.tail) - @m.x2.xt1.msky130_fd_pr__pfet_01v8[vdsat]
 let ota1_tail_margin_v = vecmin(margin1)
 let ota2_tail_margin_v = vecmin(margin2)
 print ota1_tail_margin_v ota2_tail_margin_v
+rusage time
 .endc
 
 .end

@@ -10,15 +10,38 @@ Klover-Sigma is a hard analog macro for a wearable ECG chip on SKY130 (sky130A).
                PD ──► [ bias: beta multiplier, start-up, VCMI 0.2 V, VCM divider ] ──► OTA currents
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the clock block is built from sky130_fd_sc_hd cells. The figures below are from the schematics with junction areas and estimated wire loads. No block is drawn yet.
+Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the clock block is built from sky130_fd_sc_hd cells.
 
 ## Results
 
-| figure | value | limit | corner | source and run |
-|---|---|---|---|---|
-| bitstream mean, +0.3 V DC (ideal 0.75) | see below | 0.73 to 0.77 | tt | schematic, `modulator` bench |
+Every figure below is from the schematics (with junction areas and estimated wire loads), simulated by `signoff run signoff/klover_sigma.toml` on a clean clone of commit 2cf17f4. No block is drawn or extracted yet, so the rows that the specification holds on the extracted layout are judged here on the schematic.
 
-The table is filled from the last whole sign-off run; see [Figures and runs](#figures-and-runs).
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bitstream mean, +0.3 V DC (`modulator`) | 0.750 | 0.750 | 0.750 | 0.73 to 0.77 |
+| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.750 | | | 0.73 to 0.77 |
+| supply current while converting (`modulator`) | 10.7 uA | | | at most 60 uA at tt |
+| power-down current, clock running (`powerdown`) | | | 0.011 uA | at most 1 uA at fast |
+| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 31 us | 359 us | at most 600 us |
+| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 29.9 uVrms | 26.8 uVrms | 34.2 uVrms | at most 40 uVrms |
+| OTA1 DC gain in integration-phase feedback (`loop1`) | 89.4 dB | 88.7 dB | | at least 60 dB at slow |
+| OTA1 loop phase margin (`loop1`) | 83.5 deg | 98.8 deg | 81.5 deg | at least 60 deg |
+| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.5 deg | 84.4 deg | at least 45 deg |
+| OTA2 loop phase margin (`loop2`) | 86.3 deg | 97.1 deg | 85.2 deg | at least 60 deg |
+| integrator 2 CMFB phase margin (`loop2`) | 84.5 deg | 86.1 deg | 83.7 deg | at least 45 deg |
+| bias start-up, PD release or supply ramp (`bias`) | 9.3 us | 11.3 us | 8.9 us | at most 100 us |
+| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.54 mV | | | at most 3 mV |
+| SNDR at -6 dBFS (model) | not built | | | at least 72 dB |
+
+The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 18.1 and 11.8 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient.
+
+![v1, v2 and BIT at tt](doc/modulator_tt.png)
+
+The plot was written by `python3 -m klover.plot` (the last step of `make sim`) from the tt record of the same run: 48 fast cycles from the start of the averaging window.
+
+## Open items
+
+`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the drawn ks_integrator1, and the planted faults that need those parts. `.ci/run` prints the list and the CPU time of every ngspice run. A whole run took 17 minutes of wall time and 105 CPU-minutes on 8 cores, of which the six transistor-level modulator runs took 14 to 15 CPU-minutes each.
 
 ## Pins
 
