@@ -41,7 +41,7 @@ The plot was written by `python3 -m klover.plot` (the last step of `make sim`) f
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the drawn ks_integrator1, and the planted faults that need those parts. `.ci/run` prints the list and the CPU time of every ngspice run. A whole run took 17 minutes of wall time and 105 CPU-minutes on 8 cores, of which the six transistor-level modulator runs took 14 to 15 CPU-minutes each.
+`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the drawn ks_integrator1, and the planted faults that need those parts. `.ci/run` prints the list and the CPU time of every ngspice run. The run of 2cf17f4 took 17 minutes of wall time and 105 CPU-minutes on 8 cores, and the run of e4d1ec8 13.5 minutes and 78 CPU-minutes with the same figures. The six transistor-level modulator runs took 14 to 15 and 10.4 to 11.8 CPU-minutes each in those two runs.
 
 ## Pins
 
