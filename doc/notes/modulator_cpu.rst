@@ -11,4 +11,5 @@ them, with corrected means of 0.74997 and 0.75003. v1 agreed within 0.31 mV unti
 cycles after power-down was released, as any two runs of a chaotic loop part on a numerical difference. The modulator
 and wake-up decks now set ``.option klu bypass=1``. The noise command keeps the default solver, because KLU breaks
 .noise. With these options the slow run took 1201 CPU-seconds and the fast run 1048, so the budget of 12 minutes is
-still missed by 2 to 8 minutes a run.
+still missed by 2 to 8 minutes a run. In the CI run of e4d1ec8, with less else running on the machine, the six modulator
+runs took 622 to 706 CPU-seconds, just inside the budget.
