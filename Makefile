@@ -8,7 +8,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 sim: deps
-	signoff sim signoff/klover_sigma.toml modulator --corner tt
+	signoff sim signoff/klover_sigma.toml modulator --corner tt --samples 0
 	$(PYTHON) -m klover.plot $(SIM_RUN)/modulator.dat build/modulator_tt.png \
 		--title "modulator bench, tt, schematic, +0.3 V DC"
 

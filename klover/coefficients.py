@@ -92,8 +92,8 @@ def main(argv=None):
               f"{verdict['u1_v']:7.2f}  {verdict['u2_v']:7.2f}  {choice['cint1']:11d}  "
               f"{choice['cs2']}:{choice['cdac2']}:{choice['cint2']:<18}  {marks}")
 
-    # The 0.85 bound on the peak of a2 u1 / b2 holds only up to g = 0.5, where the
-    # ideal SQNR is near 70 dB; the swings that it protects are bounded directly, and
+    # The 0.85 bound on the peak of a2 u1 / b2 holds only at g = 0.44 and below, where the
+    # ideal SQNR is about 69 dB; the swings that it protects are bounded directly, and
     # g is held at the plan's target instead.
     allowed = [row for row in rows if row[3]["u1_ok"] and row[3]["u2_ok"] and row[3]["stable"]
                and row[0]["gain"] <= GAIN_TARGET + 1e-9]

@@ -46,7 +46,8 @@ def corrected_mean(bits, u1_start, u1_end, a1=A1):
     """Bit mean (0 to 1) over whole slow cycles, corrected by the change of integrator 1's state.
 
     bits holds an even count of fast-cycle bits starting on a cycle A; u1 is v1
-    over the 0.6 V reference, read at the end of B,P2 on each side of the window.  Over K slow cycles the pair mean equals x - (u1[K] - u1[0]) / (a1 K)."""
+    over the 0.6 V reference, read at the end of B,P2 on each side of the window.
+    Over K slow cycles the pair mean equals x - (u1[K] - u1[0]) / (a1 K)."""
     bits = np.asarray(bits, dtype=float)
     if bits.size == 0 or bits.size % 2:
         raise WaveformError(f"a corrected mean needs whole slow cycles, not {bits.size} bits")

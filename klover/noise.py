@@ -1,7 +1,7 @@
 """In-band input-referred noise of the first integrator, from .noise and computed kT/C.
 
 python3 -m klover.noise   (a signoff command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-                           SIGNOFF_DIR and SIGNOFF_TEMP)
+                           SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD)
 
 ngspice has no periodic noise analysis, so the figure is an estimate in three terms:
 switch kT/C over both phases of Cs1 and the DAC caps (8 kT / Cs1 per slow sample), the
