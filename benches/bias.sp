@@ -12,22 +12,19 @@ vrefn refn_source 0 0.6
 rrefn refn_source refn 100
 crefn refn 0 100p
 
-xdut vdd_bias 0 pd refp refn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
+xdut vdd_bias 0 pd refp refn vcm vcmi ib1 ib2 ks_bias
 
 * ota bias diodes
-vibp1 ibp1_load ibp1 0
-xibp1 ibp1_load ibp1_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vibn1 ibn1 ibn1_load 0
-xibn1 ibn1_load ibn1_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibn2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vib1 ib1_load ib1 0
+xib1 ib1_load ib1_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * leakage on the shared references
 rvcm vcm 0 10meg
 rvcmi vcmi 0 10meg
 
 .control
-save v(xdut.degen) @r.xdut.xrcore4.rbody[i] v(vcm) v(vcmi) i(vmeter) i(vibp1) i(vibn1)
+save v(xdut.degen) @r.xdut.xrcore4.rbody[i] v(vcm) v(vcmi) i(vmeter) i(vib1)
 
 * power-down release with VDD up
 tran 0.1u 200u 0 0.5u
@@ -57,13 +54,11 @@ meas tran core find @r.xdut.xrcore4.rbody[i] at=199u
 meas tran vcmi_v find v(vcmi) at=199u
 meas tran vcm_v find v(vcm) at=199u
 meas tran supply avg i(vmeter) from=150u to=199u
-meas tran ibp avg i(vibp1) from=150u to=199u
-meas tran ibn avg i(vibn1) from=150u to=199u
+meas tran ib avg i(vib1) from=150u to=199u
 let core_ua = abs(core) * 1e6
 let supply_ua = abs(supply) * 1e6
-let ibp_ua = abs(ibp) * 1e6
-let ibn_ua = abs(ibn) * 1e6
-print core_ua supply_ua ibp_ua ibn_ua
+let ib_ua = abs(ib) * 1e6
+print core_ua supply_ua ib_ua
 rusage time
 .endc
 

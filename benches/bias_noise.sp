@@ -11,13 +11,11 @@ vrefn refn_source 0 0.6
 rrefn refn_source refn 100
 crefn refn 0 100p
 
-xdut vdd 0 pd refp refn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
+xdut vdd 0 pd refp refn vcm vcmi ib1 ib2 ks_bias
 
 * ota bias diodes
-xibp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibn2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xib1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * leakage on the shared references
 rvcm vcm 0 10meg

@@ -37,19 +37,12 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 .subckt loop1_copy vdd pd vrefp vrefn inp inn s1 s1b s1e i1 i1b i1e low high p1 p1b p2 p2b rst rstb outp outn vcm vcmi
-xbias vdd 0 pd vrefp vrefn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibp1 ibn1 outp outn s1 s1b s1e i1 i1b i1e
+xbias vdd 0 pd vrefp vrefn vcm vcmi ib1 ib2 ks_bias
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi ib1 outp outn s1 s1b s1e i1 i1b i1e
 + low high low high low high low high p1 p1b p2 p2b rst rstb ks_integrator1
-* diodes on the unused bias pair
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cs2 of ks_integrator2 with its wire load, as if its sampling switch were closed
-xcs2p1 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2p2 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2p3 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n1 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n3 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* diode on the unused bias output
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ks_integrator2 samples only in P1, so in this phase its switches are open and only their wiring loads the outputs
 cwp outp 0 24f
 cwn outn 0 24f
 .ends

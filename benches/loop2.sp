@@ -33,12 +33,11 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 .subckt loop2_copy vdd pd vrefp vrefn inp inn low high p1 p1b p1e p2 p2b p2e rst rstb outp outn vcm vcmi
-xbias vdd 0 pd vrefp vrefn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibp2 ibn2 outp outn p1 p1b p1e p2 p2b p2e
+xbias vdd 0 pd vrefp vrefn vcm vcmi ib1 ib2 ks_bias
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi ib2 outp outn p1 p1b p1e p2 p2b p2e
 + low high low high rst rstb ks_integrator2
 * diodes on the unused bias pair
-xibp1 ibp1 ibp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn1 ibn1 ibn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xib1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ks_comparator input
 ccmpp outp 0 15f
 ccmpn outn 0 15f

@@ -39,19 +39,20 @@ vdanb danb 0 pulse({vdd} 0 {start+3*period+20n} 2n 2n {half-25n} {4*period})
 vdbp dbp 0 pulse(0 {vdd} {start+3*period+20n} 2n 2n {half-25n} {4*period})
 vdbpb dbpb 0 pulse({vdd} 0 {start+3*period+20n} 2n 2n {half-25n} {4*period})
 
-xbias vdd 0 pd vrefp vrefn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibp1 ibn1 outp outn s1 s1b s1e i1 i1b i1e
+xbias vdd 0 pd vrefp vrefn vcm vcmi ib1 ib2 ks_bias
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi ib1 outp outn s1 s1b s1e i1 i1b i1e
 + dap dapb dan danb dbp dbpb dbn dbnb p1 p1b p2 p2b rst rstb ks_integrator1
 
-* second integrator's bias diodes and sampling caps
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second integrator's bias diode and sampling caps
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcs2p1 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2p2 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2p3 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcs2p4 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2n1 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2n2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcs2n3 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcs2n4 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .tran 10n 380u 0 0.5u
 
@@ -59,11 +60,11 @@ xcs2n3 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 save v(outp) v(outn)
 run
 rusage time
-* v1 at the end of B,P2 after two settling slow cycles (124.9 us) and after eight more (374.9 us); a1 = 0.5
+* v1 at the end of B,P2 after two settling slow cycles (124.9 us) and after eight more (374.9 us); a1 = 0.4
 let v1 = v(outp) - v(outn)
 meas tran v1_first find v1 at=124.9u
 meas tran v1_last find v1 at=374.9u
-let offset_mv = abs(v1_last - v1_first) / (0.5 * 8) * 1e3
+let offset_mv = abs(v1_last - v1_first) / (0.4 * 8) * 1e3
 print offset_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt ks_bias VDD VSS PD VREFP VREFN VCM VCMI IBP1 IBN1 IBP2 IBN2
+.subckt ks_bias VDD VSS PD VREFP VREFN VCM VCMI IB1 IB2
 
 * beta multiplier
 Xndiode ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos unit, near weak inversion at 0.5 uA
@@ -37,15 +37,13 @@ Xpdb_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 Xpd_pgate pgate pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only holds pgate, long against leakage
 Xpd_ngate ngate PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; only holds ngate, long against leakage
 
-* bias outputs
-Xibn1a IBN1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two pmos units for 1 uA
-Xibn1b IBN1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two pmos units for 1 uA
-Xibn2a IBN2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two pmos units for 1 uA
-Xibn2b IBN2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two pmos units for 1 uA
-Xibp1a IBP1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
-Xibp1b IBP1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
-Xibp2a IBP2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
-Xibp2b IBP2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
+* bias outputs, 2 uA sunk from the first ota reference and 1 uA from the second
+Xib1a IB1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four nmos units for 2 uA
+Xib1b IB1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four nmos units for 2 uA
+Xib1c IB1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four nmos units for 2 uA
+Xib1d IB1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four nmos units for 2 uA
+Xib2a IB2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
+Xib2b IB2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two nmos units for 1 uA
 
 * vcmi
 Xvcmi_source_a VCMI pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two pmos units for 1 uA
@@ -100,8 +98,6 @@ Xcvcm4 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF unit
 * wiring to the integrators
 Cwire_vcm VCM VSS 50f ; wire load estimate, remove once drawn
 Cwire_vcmi VCMI VSS 50f ; wire load estimate, remove once drawn
-Cwire_ibp1 IBP1 VSS 20f ; wire load estimate, remove once drawn
-Cwire_ibn1 IBN1 VSS 20f ; wire load estimate, remove once drawn
-Cwire_ibp2 IBP2 VSS 20f ; wire load estimate, remove once drawn
-Cwire_ibn2 IBN2 VSS 20f ; wire load estimate, remove once drawn
+Cwire_ib1 IB1 VSS 20f ; wire load estimate, remove once drawn
+Cwire_ib2 IB2 VSS 20f ; wire load estimate, remove once drawn
 .ends

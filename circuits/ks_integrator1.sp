@@ -1,7 +1,7 @@
-.subckt ks_integrator1 VDD VSS INP INN VREFP VREFN VCM VCMI IBP IBN OUTP OUTN S1 S1B S1E I1 I1B I1E DAP DAPB DAN DANB DBP DBPB DBN DBNB P1 P1B P2 P2B RST RSTB
+.subckt ks_integrator1 VDD VSS INP INN VREFP VREFN VCM VCMI IB OUTP OUTN S1 S1B S1E I1 I1B I1E DAP DAPB DAN DANB DBP DBPB DBN DBNB P1 P1B P2 P2B RST RSTB
 
 * amplifier, summing node sump integrates onto OUTP
-XOTA VDD VSS sumn sump OUTP OUTN cmc cmref IBP IBN ks_ota1
+XOTA VDD VSS sumn sump OUTP OUTN cmc cmref IB ks_ota1
 
 * sampling and dac capacitors, p side
 XCSP1 topp lsp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit
@@ -14,7 +14,7 @@ XCBP1 topp lbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit of dac 
 XCBP2 topp lbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 
 * integrating capacitor, p side
-XCIP1 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit, eight for 2 pF
+XCIP1 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit, ten for 2.5 pF and g = 0.8
 XCIP2 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIP3 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIP4 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
@@ -22,6 +22,8 @@ XCIP5 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIP6 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIP7 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIP8 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCIP9 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCIP10 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 
 * left plate switches, p side
 XSPN INP S1 lsp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15 tg, 1 pF settles at slow near 0.85 V
@@ -60,7 +62,7 @@ XCBN1 topn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit of dac 
 XCBN2 topn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 
 * integrating capacitor, n side
-XCIN1 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit, eight for 2 pF
+XCIN1 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit, ten for 2.5 pF and g = 0.8
 XCIN2 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIN3 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIN4 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
@@ -68,6 +70,8 @@ XCIN5 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIN6 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIN7 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 XCIN8 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCIN9 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCIN10 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
 
 * left plate switches, n side
 XSNN INN S1 lsn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15 tg, 1 pF settles at slow near 0.85 V
@@ -93,10 +97,21 @@ CWLAN lan VSS 40f ; wire load estimate, remove once drawn
 CWLBN lbn VSS 40f ; wire load estimate, remove once drawn
 CWOUTN OUTN VSS 176f ; wire load estimate, remove once drawn
 
+* differential load
+* The OTA's wideband noise is frozen on Cint1 at the end of each integration, and its variance falls with the
+* load. A cap across the outputs loads the differential mode twice as much as the same area to ground.
+XCL1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; eight units, 2 pF across the outputs, top plates alternate
+XCL2 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL4 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL5 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL6 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL7 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCL8 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+
 * common-mode feedback, p side
-XCCP1 cmc OUTP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, two for the 0.2 pF main cap
-XCCP2 cmc OUTP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
-XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF refresh cap, half the main one
+XCCP cmc OUTP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF main cap, one array unit
+XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; refresh cap equal to the main one, halves the error every fast cycle
 XROPN rop P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, a minimum one costs 0.1% of integrator gain
 XROPP rop P2B OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15
 XRMPN rop P1 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg
@@ -112,9 +127,8 @@ XQRPP rcp RSTB cmref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 CWROP rop VSS 8f ; wire load estimate, remove once drawn
 
 * common-mode feedback, n side
-XCCN1 cmc OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, two for the 0.2 pF main cap
-XCCN2 cmc OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
-XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF refresh cap, half the main one
+XCCN cmc OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF main cap, one array unit
+XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; refresh cap equal to the main one, halves the error every fast cycle
 XRONN ron P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, a minimum one costs 0.1% of integrator gain
 XRONP ron P2B OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15
 XRMNN ron P1 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg

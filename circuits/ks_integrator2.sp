@@ -1,12 +1,13 @@
-.subckt ks_integrator2 VDD VSS INP INN VREFP VREFN VCM VCMI IBP IBN OUTP OUTN P1 P1B P1E P2 P2B P2E D2P D2PB D2N D2NB RST RSTB
+.subckt ks_integrator2 VDD VSS INP INN VREFP VREFN VCM VCMI IB OUTP OUTN P1 P1B P1E P2 P2B P2E D2P D2PB D2N D2NB RST RSTB
 
 * amplifier, summing node sump integrates onto OUTP
-XOTA VDD VSS sumn sump OUTP OUTN cmc cmref IBP IBN ks_ota2
+XOTA VDD VSS sumn sump OUTP OUTN cmc cmref IB ks_ota2
 
 * sampling and dac capacitors, p side
-XCSP1 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, three for Cs2
+XCSP1 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, four for Cs2, a2 = 1/2
 XCSP2 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCSP3 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
+XCSP4 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCDP1 topp ldp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, two for Cdac2
 XCDP2 topp ldp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 
@@ -21,7 +22,7 @@ XCIP7 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCIP8 sump OUTP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 
 * left plate switches, p side
-XSPN INP P1 lsp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, 0.3 pF settles at slow near 0.85 V
+XSPN INP P1 lsp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, 0.4 pF settles at slow near 0.85 V
 XSPP INP P1B lsp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15
 XVPN lsp P2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg at 0.9 V
 XVPP lsp P2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15
@@ -40,9 +41,10 @@ CWLDP ldp VSS 16f ; wire load estimate, remove once drawn
 CWOUTP OUTP VSS 80f ; wire load estimate, remove once drawn
 
 * sampling and dac capacitors, n side
-XCSN1 topn lsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, three for Cs2
+XCSN1 topn lsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, four for Cs2, a2 = 1/2
 XCSN2 topn lsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCSN3 topn lsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
+XCSN4 topn lsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCDN1 topn ldn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 0.1 pF unit, two for Cdac2
 XCDN2 topn ldn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 
@@ -57,7 +59,7 @@ XCIN7 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 XCIN8 sumn OUTN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; unit
 
 * left plate switches, n side
-XSNN INN P1 lsn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, 0.3 pF settles at slow near 0.85 V
+XSNN INN P1 lsn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg, 0.4 pF settles at slow near 0.85 V
 XSNP INN P1B lsn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15
 XVNN lsn P2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 tg at 0.9 V
 XVNP lsn P2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15

@@ -24,7 +24,8 @@ U1_LIMIT_V = 0.55
 OTA2_RANGE_V = 0.7
 U2_SHARE = 0.8
 INNER_PEAK_LIMIT = 0.85
-GAIN_TARGET = 0.75
+# the inner loop starts to overload where SQNR falls between -6 and -3 dBFS
+HEADROOM_LOSS_DB = 1.0
 
 
 def run_level(gain, level_dbfs, cycles=FAST_CYCLES, states=START_STATES):
@@ -64,7 +65,7 @@ def judge(choice, at_6db, at_3db):
     return {"u1_v": u1_v, "u2_v": u2_v,
             "u1_ok": u1_v <= U1_LIMIT_V,
             "u2_ok": u2_v <= U2_SHARE * OTA2_RANGE_V,
-            "stable": at_3db["pair_db"] > 60.0,
+            "stable": at_3db["pair_db"] >= at_6db["pair_db"] - HEADROOM_LOSS_DB,
             "inner_ok": at_6db["inner"] <= INNER_PEAK_LIMIT}
 
 
@@ -93,10 +94,8 @@ def main(argv=None):
               f"{choice['cs2']}:{choice['cdac2']}:{choice['cint2']:<18}  {marks}")
 
     # The 0.85 bound on the peak of a2 u1 / b2 holds only at g = 0.44 and below, where the
-    # ideal SQNR is about 69 dB; the swings that it protects are bounded directly, and
-    # g is held at the plan's target instead.
-    allowed = [row for row in rows if row[3]["u1_ok"] and row[3]["u2_ok"] and row[3]["stable"]
-               and row[0]["gain"] <= GAIN_TARGET + 1e-9]
+    # ideal SQNR is about 69 dB, so the swings that it protects are bounded directly.
+    allowed = [row for row in rows if row[3]["u1_ok"] and row[3]["u2_ok"] and row[3]["stable"]]
     all_three = [row for row in rows if row[3]["u1_ok"] and row[3]["inner_ok"] and row[3]["stable"]]
     if not allowed:
         print("no candidate meets the swing and stability bounds", file=sys.stderr)

@@ -13,7 +13,7 @@ from klover.waveform import WaveformError, crossings, read_table, sample
 
 FAST_PERIOD = 1 / 64000
 FULL_SCALE_V = 0.6
-A1 = 0.5
+A1 = 0.4
 
 WINDOW_AFTER = 620e-6
 SETTLE_CYCLES = 32

@@ -98,18 +98,13 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 .subckt noise_copy vdd pd vrefp vrefn inp inn low high outp outn vcm vcmi
-xbias vdd 0 pd vrefp vrefn vcm vcmi ibp1 ibn1 ibp2 ibn2 ks_bias
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibp1 ibn1 outp outn low high low high low high
+xbias vdd 0 pd vrefp vrefn vcm vcmi ib1 ib2 ks_bias
+xdut vdd 0 inp inn vrefp vrefn vcm vcmi ib1 outp outn low high low high low high
 + low high low high low high low high low high high low low high ks_integrator1
-xibp2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn2 ibn2 ibn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cs2 of the second integrator, as if sampling
-xcs2p1 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2p2 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2p3 outp vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n1 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcs2n3 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ks_integrator2 samples only in P1, so in this phase its switches are open and only their wiring loads the outputs
+cwp outp 0 24f
+cwn outn 0 24f
 .ends
 
 * copy n: closed loop for .noise

@@ -107,7 +107,7 @@ def test_corrected_mean_of_an_eight_bit_cycle(order):
     # cut after the unequal pair and read the state there
     cut = bits[:6]
     pair = 0.5 * (cut[0::2] + cut[1::2]) * 2 - 1
-    u1_cut = u1_start + 0.5 * np.sum(x - pair)
+    u1_cut = u1_start + measure.A1 * np.sum(x - pair)
     assert measure.corrected_mean(cut, u1_start, u1_cut) == pytest.approx(0.875, abs=1e-12)
 
 
