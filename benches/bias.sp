@@ -59,7 +59,7 @@ let core_ua = abs(core) * 1e6
 let supply_ua = abs(supply) * 1e6
 let ib_ua = abs(ib) * 1e6
 print core_ua supply_ua ib_ua
-rusage time
+rusage time accept traniter
 .endc
 
 .end

@@ -33,7 +33,7 @@ end
 let resistor_noise_nv = sqrt(resistors / band) * 1e9
 let vcmi_noise_nv = onoise_total / sqrt(band) * 1e9
 print resistor_noise_nv vcmi_noise_nv
-rusage time
+rusage time accept traniter
 .endc
 
 .end

@@ -152,7 +152,7 @@ while cycle < 4
 end
 print decision_ns kickback_mv kickback_diff_mv supply_ua decision_errors
 
-* the same inputs again at ngspice's default tolerance, which the modulator decks use
+* the same inputs again at ngspice's default tolerance, to show why every deck with the comparator keeps reltol = 1e-4
 option reltol=1e-3
 tran 1n 64.5u 0 100n
 let default_tolerance_errors = 0
@@ -173,7 +173,7 @@ while cycle < 4
   let cycle = cycle + 1
 end
 print default_tolerance_errors
-rusage time
+rusage time accept traniter
 .endc
 
 .end

@@ -51,7 +51,7 @@ let branch2 = min(sink2p - pair2p, sink2n - pair2n)
 let ota1_branch_ua = vecmin(branch1) * 1e6
 let ota2_branch_ua = vecmin(branch2) * 1e6
 print ota1_branch_ua ota2_branch_ua
-rusage time
+rusage time accept traniter
 .endc
 
 .end

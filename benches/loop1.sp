@@ -112,7 +112,7 @@ meas ac cm_unity_deg find cm_deg at=cm_unity_hz
 let phase_margin_deg = 180 + unity_deg - 360 * ceil(unity_deg / 360)
 let cm_phase_margin_deg = 180 + cm_unity_deg - 360 * ceil(cm_unity_deg / 360)
 print dc_gain_db loop_gain_db unity_hz phase_margin_deg cm_unity_hz cm_phase_margin_deg
-rusage time
+rusage time accept traniter
 .endc
 
 .end

@@ -27,7 +27,7 @@ CCYCLE cycle_a 0 50f
 
 * KLU with device bypass took the tt run from 27 to 14 CPU-minutes with the same bit mean
 .option klu bypass=1
-.tran 50n 5.2m 0 1u
+.tran 50n 4.9m 0 1u
 
 .control
 set wr_singlescale
@@ -35,7 +35,7 @@ set wr_vecnames
 save v(clk) v(pd) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.vcmi) i(VDD)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 run
-rusage time
+rusage time accept traniter
 let clk = v(clk)
 let pd = v(pd)
 let cycle_a = v(cycle_a)

@@ -59,7 +59,7 @@ xcs2n4 outn vcm sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .control
 save v(outp) v(outn)
 run
-rusage time
+rusage time accept traniter
 * v1 at the end of B,P2 after two settling slow cycles (124.9 us) and after eight more (374.9 us); a1 = 0.4
 let v1 = v(outp) - v(outn)
 meas tran v1_first find v1 at=124.9u

@@ -26,7 +26,7 @@ CCYCLE cycle_a 0 50f
 .control
 save i(VDD) i(VREFP) i(VREFN)
 run
-rusage time
+rusage time accept traniter
 * whole clock cycles after the start-up transient
 meas tran supply_avg avg i(VDD) from=62.5u to=187.5u
 meas tran reference_avg avg i(VREFP) from=62.5u to=187.5u

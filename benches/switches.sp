@@ -62,7 +62,7 @@ let tau_us[5] = vrefp_pmos_ron_max_kohm * 1e3 * 0.5e-12 * 1e6
 let tau_fraction = vecmax(tau_us) / 7.8
 print sampling_tg_ron_max_kohm small_tg_ron_max_kohm minimum_tg_ron_max_kohm
 print vcmi_nmos_ron_max_kohm vrefn_nmos_ron_max_kohm vrefp_pmos_ron_max_kohm tau_fraction
-rusage time
+rusage time accept traniter
 .endc
 
 .end

@@ -35,7 +35,7 @@ set wr_vecnames
 save v(clk) v(pd) v(xmod.vcmi) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 run
-rusage time
+rusage time accept traniter
 let clk = v(clk)
 let pd = v(pd)
 let vcmi = v(xmod.vcmi)

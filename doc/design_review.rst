@@ -23,10 +23,10 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - VCMI = 0.2 V.
      - ``headroom`` prints ``ota1_tail_margin_v`` and ``ota2_tail_margin_v`` at slow and fast, with the summing node at VCMI and VCMI ± 0.15 V (at least 0.1 V).
    * - F3
-     - Mismatch of the two half-size DAC caps adds a white error of about 75 dB SNDR at three sigma.
+     - Mismatch of the two half-size DAC caps adds a white error. With the kit's MIM matching figure (2.8% over the square root of the area in um2) the A-B difference of the differential pair is d = 0.54% at three sigma, and the ideal loop then falls to about 61 dB without shaping.
      - serious
      - First-order two-element shaping: a toggle in ``ks_clocks`` gives the +1 of each unequal pair to the cap that did not take the last one.
-     - ``clocks`` prints ``assignment_errors`` for a fixed bit pattern. The model's shaping-on and shaping-off runs at ±3 sigma are pending (``model``).
+     - ``clocks`` prints ``assignment_errors`` for a fixed bit pattern. ``dac_match`` prints the simulated spread of cap A against cap B (30 fixed seeds, ``dac_pair_mismatch``). The model's shaping-on and shaping-off runs at ±3 sigma are pending (``model``).
    * - F4
      - At g = 0.5 the SQNR budget fails, and g = 1 overloads the inner loop.
      - serious

@@ -15,7 +15,6 @@ FAST_PERIOD = 1 / 64000
 FULL_SCALE_V = 0.6
 A1 = 0.4
 
-WINDOW_AFTER = 620e-6
 SETTLE_CYCLES = 32
 AVERAGE_CYCLES = 256
 CM_BY = 600e-6
@@ -55,13 +54,18 @@ def corrected_mean(bits, u1_start, u1_end, a1=A1):
     return bits.mean() + (u1_end - u1_start) / (2 * a1 * slow_cycles)
 
 
-def window(table, after=WINDOW_AFTER, settle=SETTLE_CYCLES, count=AVERAGE_CYCLES):
-    """Fast P1 edges of the averaging window: the first cycle-A edge after `after`, plus settle cycles."""
+def window(table, after=None, settle=SETTLE_CYCLES, count=AVERAGE_CYCLES):
+    """Fast P1 edges of the averaging window: the first cycle-A edge after `after`, plus settle cycles.
+
+    CYCLE_A stays low until the wake counter releases the loop, so by default the window
+    opens at the first cycle A after the PD release."""
+    if after is None:
+        after = release_time(table)
     edges = clock_edges(table)
     openers = cycle_a_edges(table, edges)
     openers = openers[openers >= after]
     if openers.size == 0:
-        raise WaveformError(f"no cycle-A P1 edge after {after * 1e6:.0f} us")
+        raise WaveformError(f"no cycle-A P1 edge after {after * 1e6:.1f} us")
     first = int(np.searchsorted(edges, openers[0] - 1e-9)) + settle
     if first + count >= len(edges):
         raise WaveformError(f"the record holds {len(edges) - first} fast cycles after the settle, "

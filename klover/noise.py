@@ -9,6 +9,9 @@ OTA's wideband noise frozen at the end of each integration and folded into the b
 the OTA's in-band flicker and thermal noise. Both OTA terms are referred to the input by
 (Cs1 + Cdac + Cp) / Cs1. The integration-phase switches also appear in the .noise
 spectrum, so their noise is counted twice, which errs high.
+
+It also prints an SNDR budget for a -6 dBFS sine: the ideal SQNR of the loop gain that the
+netlist's unit counts give, power-summed with this noise estimate.
 """
 import os
 import re
@@ -19,12 +22,14 @@ from pathlib import Path
 import numpy as np
 
 from klover import print_figures
+from klover.coefficients import run_level
 
 BOLTZMANN = 1.380649e-23
 SLOW_RATE = 32000.0
 BAND = (1.0, 250.0)
 IN_BAND_SHARE = BAND[1] / (SLOW_RATE / 2)
 WIDEBAND_TOP = 1e9
+FULL_SCALE_V = 0.6
 
 
 class NoiseError(RuntimeError):
@@ -66,20 +71,80 @@ def total(*terms):
     return float(np.sqrt(np.sum(np.square(terms))))
 
 
-def unit_sizes(netlist_text, cell, prefix):
-    """(w, l) of the MIM units of one cell whose instance names start with prefix."""
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise NoiseError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2) or "", 1.0)
+
+
+def subcircuit_lines(netlist_text, cell):
+    """Device lines of one subcircuit, continuation lines joined and comments dropped."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
     if not found:
         raise NoiseError(f"the netlist has no subcircuit {cell}")
+    lines = []
+    for line in found.group(0).splitlines()[1:-1]:
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def mim_units(netlist_text, cell, first, second):
+    """(w, l) in um of the MIM devices of one cell that join nets first and second, either way round.
+
+    Devices are found by their nets rather than their names, so that an extracted netlist,
+    whose devices are renumbered, reads the same as the schematic."""
+    wanted = {first.lower(), second.lower()}
     sizes = []
-    for line in found.group(0).splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0].lower().startswith(prefix.lower()) and "sky130_fd_pr__cap_mim_m3_1" in line.lower():
-            values = dict(re.findall(r"(?i)\b(w|l)\s*=\s*([0-9.eE+-]+)", line))
-            sizes.append((float(values["w"]), float(values["l"])))
+    for line in subcircuit_lines(netlist_text, cell):
+        words = line.split()
+        if MIM not in (word.lower() for word in words):
+            continue
+        nets = {words[1].lower(), words[2].lower()}
+        if nets != wanted:
+            continue
+        values = dict(re.findall(r"(?i)\b(w|l)\s*=\s*(\S+)", line))
+        if set(values) != {"w", "l"}:
+            raise NoiseError(f"{cell}: a MIM device has no w or l: {line.strip()}")
+        scale = [spice_number(values[key]) for key in ("w", "l")]
+        # plain numbers are micrometres, as the kit's subcircuit expects
+        sizes.append(tuple(size * 1e6 if size < 1e-3 else size for size in scale))
     if not sizes:
-        raise NoiseError(f"{cell} has no MIM instance named {prefix}*")
+        raise NoiseError(f"{cell} has no MIM device between {first} and {second}")
     return sizes
+
+
+def unit_count(netlist_text, cell, first, second):
+    """Number of MIM units between two nets, all of one size."""
+    sizes = mim_units(netlist_text, cell, first, second)
+    if max(abs(w - sizes[0][0]) + abs(l - sizes[0][1]) for w, l in sizes) > 0.01:
+        raise NoiseError(f"{cell}: the capacitor between {first} and {second} is not built from equal units")
+    return len(sizes), sizes[0]
+
+
+def loop_gain(netlist_text):
+    """g = a1 a2 / b2 from the unit counts of both integrators."""
+    cs1, _ = unit_count(netlist_text, "ks_integrator1", "topp", "lsp")
+    cint1, _ = unit_count(netlist_text, "ks_integrator1", "sump", "outp")
+    cs2, _ = unit_count(netlist_text, "ks_integrator2", "topp", "lsp")
+    cdac2, _ = unit_count(netlist_text, "ks_integrator2", "topp", "ldp")
+    cint2, _ = unit_count(netlist_text, "ks_integrator2", "sump", "outp")
+    return (cs1 / cint1) * (cs2 / cint2) / (cdac2 / cint2)
+
+
+def sndr_budget(sqnr_db, thermal_vrms, level_dbfs=-6.0):
+    """SNDR of a sine at level_dbfs with the loop's own quantisation noise and a thermal noise power-summed."""
+    signal = FULL_SCALE_V * 10 ** (level_dbfs / 20) / np.sqrt(2)
+    quantisation = signal / 10 ** (sqnr_db / 20)
+    return 20 * np.log10(signal / np.hypot(quantisation, thermal_vrms))
 
 
 FIXTURE = """
@@ -150,15 +215,13 @@ rusage time
 
 def build_deck(header, netlist, spectrum, vdd):
     text = Path(netlist).read_text()
-    cs_units = unit_sizes(text, "ks_integrator1", "xcsp")
-    ci_units = unit_sizes(text, "ks_integrator1", "xcip")
-    if len(set(cs_units)) != 1 or len(set(ci_units)) != 1:
-        raise NoiseError("Cs1 or Cint1 is not built from equal units")
+    cs_count, cs_unit = unit_count(text, "ks_integrator1", "topp", "lsp")
+    ci_count, ci_unit = unit_count(text, "ks_integrator1", "sump", "outp")
     body = FIXTURE.replace("{vdd}", str(vdd)).replace("{spectrum}", str(spectrum))
-    body = body.replace("{cs_w}", str(cs_units[0][0])).replace("{cs_l}", str(cs_units[0][1]))
-    body = body.replace("{ci_w}", str(ci_units[0][0])).replace("{ci_l}", str(ci_units[0][1]))
+    body = body.replace("{cs_w}", str(cs_unit[0])).replace("{cs_l}", str(cs_unit[1]))
+    body = body.replace("{ci_w}", str(ci_unit[0])).replace("{ci_l}", str(ci_unit[1]))
     deck = f"ks_integrator1 noise in the integration phase\n.include {header}\n.include {netlist}\n{body}"
-    return deck, len(cs_units), len(ci_units)
+    return deck, cs_count, ci_count
 
 
 def printed(log, name):
@@ -216,6 +279,12 @@ def main():
         if run.returncode or re.search(r"(?im)^error", log):
             raise NoiseError("ngspice failed; see noise.log")
         values = figures(log, spectrum, cs_count, ci_count, temperature_c)
+
+        # the estimate of SNDR that the model will replace
+        gain = loop_gain(Path(netlist).read_text())
+        sqnr = run_level(gain, -6)["pair_db"]
+        values |= {"loop_gain": gain, "ideal_sqnr_db": sqnr,
+                   "sndr_budget_db": sndr_budget(sqnr, values["input_noise_uvrms"] * 1e-6)}
     except (NoiseError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -9,13 +9,16 @@ PERIOD = measure.FAST_PERIOD
 STEP = 50e-9
 
 
-def clock_table(stop, a_on_even=True, release=20e-6, vdd=1.8):
-    """CLK with 2 ns edges, PD released once, and CYCLE_A high in every other fast cycle."""
+AWAKE = 300e-6
+
+
+def clock_table(stop, a_on_even=True, release=20e-6, vdd=1.8, awake=AWAKE):
+    """CLK with 2 ns edges, PD released once, and CYCLE_A high in every other fast cycle from awake on."""
     time = np.arange(0.0, stop, STEP)
     phase = np.mod(time, PERIOD)
     clk = np.clip(phase / 2e-9, 0, 1) * (phase < PERIOD / 2) + np.clip(1 - (phase - PERIOD / 2) / 2e-9, 0, 1) * (phase >= PERIOD / 2)
     cycle = np.floor(time / PERIOD).astype(int)
-    cycle_a = ((cycle % 2 == 0) == a_on_even).astype(float)
+    cycle_a = (((cycle % 2 == 0) == a_on_even) & (time >= awake)).astype(float)
     return {"time": time, "clk": vdd * clk, "cycle_a": vdd * cycle_a, "pd": vdd * (time < release), "cycle": cycle}
 
 
@@ -42,14 +45,14 @@ def modulator_table(bits, v1, current=25e-6, sum_offset=0.03, sum_ramp=0.0, a_on
 
 def test_bit_mean_and_current_of_a_known_pattern():
     bits = np.random.default_rng(3).integers(0, 2, 400)
-    first = 2 * int(np.ceil(620e-6 / PERIOD / 2)) + 32
+    first = 2 * int(np.ceil(AWAKE / PERIOD / 2)) + 32
     bits[first - 1], bits[first + 255] = 1, 0
     table = modulator_table(bits, lambda time, cycle: np.zeros_like(time))
     figures = measure.modulator_figures(table)
     edges = measure.window(table)
     assert int(round(edges[0] / PERIOD)) == first
     assert first % 2 == 0
-    assert edges[0] >= 620e-6 + 32 * PERIOD - 1e-9
+    assert edges[0] >= AWAKE + 32 * PERIOD - 1e-9
     assert figures["bit_mean"] == pytest.approx(bits[first:first + 256].mean(), abs=1e-12)
     # a strobe on the wrong side of the P1 edge takes the previous cycle's bit
     assert bits[first - 1:first + 255].mean() != pytest.approx(figures["bit_mean"], abs=1e-6)
@@ -179,3 +182,15 @@ def test_command_line_prints_the_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["bit_mean"]) == pytest.approx(0.75, abs=1e-9)
     assert float(printed["supply_current_ua"]) == pytest.approx(25.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("awake", [250e-6, 470e-6])
+def test_window_waits_for_the_first_cycle_a(awake):
+    table = clock_table(5.2e-3, awake=awake)
+    table.pop("cycle")
+    table["bit"] = np.zeros_like(table["time"])
+    edges = measure.window(table)
+    assert awake + 32 * PERIOD <= edges[0] < awake + 35 * PERIOD
+    table["cycle_a"][:] = 0.0
+    with pytest.raises(WaveformError, match="no cycle-A"):
+        measure.window(table)

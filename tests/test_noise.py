@@ -61,20 +61,60 @@ def test_spectrum_faults_are_refused():
 
 NETLIST = """
 .subckt ks_integrator1 a b
-XCSP1 t l sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
-XCSP2 t l sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCIP1 s o sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP1 topp lsp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
+XCSP2 lsp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1 sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2 sump outp sky130_fd_pr__cap_mim_m3_1
++ w=11.03 l=11.03
+XCIP3 sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4 sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03u l=11.03u
+XCIP5 sump outp sky130_fd_pr__cap_mim_m3_1 w=1.103e-05 l=1.103e-05
 .ends
-"""
+.subckt ks_integrator2 a b
+X7 TOPP LSP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+X8 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+X9 topp lsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+X3 topp ldp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+""" + "".join(f"X1{k} sump outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92\n" for k in range(8)) + ".ends\n"
 
 
-def test_units_are_read_from_the_netlist():
-    assert noise.unit_sizes(NETLIST, "ks_integrator1", "xcsp") == [(11.03, 11.03)] * 2
-    assert len(noise.unit_sizes(NETLIST, "ks_integrator1", "xcip")) == 1
+def test_units_are_found_by_their_nets():
+    assert noise.mim_units(NETLIST, "ks_integrator1", "topp", "lsp") == [(11.03, 11.03)] * 2
+    assert noise.unit_count(NETLIST, "ks_integrator1", "sump", "OUTP") == (5, (11.03, 11.03))
+    assert noise.unit_count(NETLIST, "ks_integrator2", "topp", "lsp")[0] == 3
     with pytest.raises(noise.NoiseError):
-        noise.unit_sizes(NETLIST, "ks_integrator2", "xcsp")
+        noise.mim_units(NETLIST, "ks_integrator3", "topp", "lsp")
     with pytest.raises(noise.NoiseError):
-        noise.unit_sizes(NETLIST, "ks_integrator1", "xcdp")
+        noise.mim_units(NETLIST, "ks_integrator1", "topp", "ldp")
+    with pytest.raises(noise.NoiseError):
+        noise.unit_count(NETLIST.replace("XCIP3 sump outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+                                         "XCIP3 sump outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92"),
+                         "ks_integrator1", "sump", "outp")
+
+
+def test_loop_gain_from_unit_counts():
+    # a1 = 2/5, a2 = 3/8 and b2 = 1/8, so g = 0.4 * 3 = 1.2
+    assert noise.loop_gain(NETLIST) == pytest.approx(1.2)
+    with pytest.raises(noise.NoiseError):
+        noise.loop_gain(NETLIST.replace("X3 topp ldp", "X3 topp lsp"))
+
+
+def test_sndr_budget_sums_powers():
+    signal = 0.6 * 10 ** (-6 / 20) / np.sqrt(2)
+    # with no thermal noise the budget is the SQNR, and equal powers lose 3 dB
+    assert noise.sndr_budget(75.8, 0.0) == pytest.approx(75.8, abs=1e-9)
+    equal = signal / 10 ** (75.8 / 20)
+    assert noise.sndr_budget(75.8, equal) == pytest.approx(75.8 - 10 * np.log10(2), abs=1e-9)
+    # the architecture's case: 75.8 dB and 31 uVrms give 73.2 dB
+    assert noise.sndr_budget(75.8, 31e-6) == pytest.approx(73.2, abs=0.1)
+
+
+def test_spice_numbers():
+    assert noise.spice_number("11.03") == 11.03
+    assert noise.spice_number("11.03u") == pytest.approx(11.03e-6)
+    assert noise.spice_number("2meg") == 2e6
+    with pytest.raises(noise.NoiseError):
+        noise.spice_number("w")
 
 
 def test_figures_from_a_log_and_spectrum(tmp_path):

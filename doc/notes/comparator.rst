@@ -23,3 +23,20 @@ at tt, slow and fast with a 1 us maximum step, within 8% of the decision time at
 = 1e-5, which agrees within 1% with a run at default tolerance and a 50 ps maximum step. Any deck that contains the
 comparator needs reltol = 1e-4 or tighter, or its bits are wrong whenever integrator 2 ends a cycle within a few tens
 of millivolts of zero.
+
+Decisions at the default tolerance
+----------------------------------
+
+Every deck that holds the comparator runs at reltol = 1e-4, which costs about 2.5 times the timepoints of the
+default: a 1.2 ms piece of the first-cut modulator deck at tt took 25,621 accepted timepoints at 1e-4 and 9,992 at
+1e-3. Decisions at the default tolerance were tried on the comparator bench with differential inputs of 0.3, 1, 2, 5
+and 20 mV at tt, slow and fast, with the evaluate clock from a ramp source and from two kit inverters. With the first
+cut's devices, and with the StrongARM devices four and six times wider, each combination decided some inputs with the
+wrong sign, up to 20 mV, and which ones changed with the device size and the clock drive. The error comes from the
+timestep, which at this tolerance spans the whole discharge of the drain nodes (0.4 to 0.8 ns in one step) because
+the charge tolerance (chgtol = 1e-14 C) is larger than the charge on these nodes. A charge tolerance of 1e-15 C or
+1e-16 C, Gear integration and trtol = 1 each fixed some cases but not all, or cost more timepoints than reltol = 1e-4
+(Gear with chgtol = 1e-16 C took 47,831 on the same 1.2 ms piece, and Gear alone gave a modulator with no bits at all).
+Only Gear with trtol = 1 decided every case right, at 31,800 timepoints. The decks therefore keep reltol = 1e-4 and
+the first-cut comparator. The comparator bench repeats its five inputs at the default tolerance and prints
+default_tolerance_errors (no row), so a later change of device or simulator shows there first.
