@@ -1,8 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/klover_sigma.sim.modulator/spec/modulator/tt
+CROSSINGS := crossings/klover_sigma_crossings.toml
+CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients
+.PHONY: deps sim check test signoff coefficients crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,3 +26,14 @@ check: test signoff
 
 coefficients: deps
 	$(PYTHON) -m klover.coefficients
+
+crossings: deps
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
+	$(PYTHON) -m klover.crossings $(CROSSINGS) build/crossings doc/crossings.rst \
+		--corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
+
+# a run that fails still leaves its log, and the generator prints its figures as missing
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1 || true

@@ -1,0 +1,123 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from klover import crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "crossings"
+CORNERS = ["cold", "hot"]
+BENCHES = ["loop1", "comparator"]
+
+
+def case_rows(bench=None):
+    rows = crossings.load_config(CASE / "config.toml", ROOT)[1]
+    return crossings.bench_rows(rows, bench) if bench else rows
+
+
+def lines_of(runs):
+    rows = case_rows()
+    collected = crossings.collect(runs, CORNERS, BENCHES, rows)
+    return crossings.table_lines(collected, CORNERS, BENCHES, rows)
+
+
+def copy_case(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASE / "runs", runs)
+    return runs
+
+
+def test_known_runs_give_known_lines():
+    lines, misses, missing = lines_of(CASE / "runs")
+    assert lines == [
+        ("loop1", "dc_gain_db", "none", "", "", "83.351", "71.02"),
+        ("loop1", "unity_hz", "none", "", "", "6.0803e+05", "9.1e+05"),
+        ("loop1", "phase_margin_deg", "loop1_stability", "specification", "at least 60 deg", "94.491 met", "61.25 met"),
+        ("loop1", "phase_margin_deg", "ota1_phase_margin", "specification", "at least 60 deg", "94.491 met", "61.25 met"),
+        ("loop1", "cm_phase_margin_deg", "loop1_cm_stability", "project", "at least 45 deg", "86.716 met", "41.2 missed"),
+        ("comparator", "held_p", "none", "", "", "0.8995 to 0.9005", "missing"),
+        ("comparator", "decision_ns", "comparator_decision", "project", "at most 50 ns", "3.4254 met", "missing"),
+        ("comparator", "decision_errors", "none", "", "", "0", "missing"),
+    ]
+    assert misses == [("loop1", "hot", "cm_phase_margin_deg", "loop1_cm_stability", "41.2", "at least 45 deg")]
+    assert [(bench, corner, figures) for bench, corner, figures, _ in missing] == [
+        ("comparator", "hot", "held_p, decision_ns, decision_errors")]
+    assert "the measure up1 found nothing" in missing[0][3]
+
+
+def test_corners_and_included_rows_are_read():
+    corners, rows = crossings.load_config(CASE / "config.toml", ROOT)
+    assert list(corners) == ["cold", "hot", "tt"]
+    assert corners["cold"]["res"] == "low" and "res" not in corners["hot"]
+    assert [(row["name"], row["source"]) for row in crossings.bench_rows(rows, "loop1")] == [
+        ("loop1_cm_stability", "project"), ("loop1_stability", "specification"),
+        ("ota1_phase_margin", "specification")]
+
+
+@pytest.mark.parametrize("name", ["loop1/spec/values.csv", "loop1/spec/table.md", "loop1.log"])
+def test_a_missing_file_leaves_the_run_missing(tmp_path, name):
+    runs = copy_case(tmp_path)
+    (runs / "hot" / name).unlink()
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read_run(runs, "loop1", "hot", case_rows("loop1"))
+    lines, misses, missing = lines_of(runs)
+    hot = [line[6] for line in lines if line[0] == "loop1"]
+    assert hot == ["missing"] * 5
+    assert not [miss for miss in misses if miss[0] == "loop1"]
+    assert ("loop1", "hot") in [(bench, corner) for bench, corner, _, _ in missing]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("row,where", "row;where"),
+    lambda text: text.replace("41.2,deg", "41.2.0,deg"),
+    lambda text: text.replace(",hot,", ",cold,", 1),
+    lambda text: text + "loop1_stability,hot,61.25,deg,schematic\n",
+    lambda text: text.replace("loop1_cm_stability,hot,41.2,deg,schematic\n", ""),
+    lambda text: text[:40],
+])
+def test_a_garbled_values_file_is_refused(tmp_path, damage):
+    runs = copy_case(tmp_path)
+    path = runs / "hot" / "loop1" / "spec" / "values.csv"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read_run(runs, "loop1", "hot", case_rows("loop1"))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("| Status |", "| State |"),
+    lambda text: text.replace("missed on the schematic", "passed"),
+    lambda text: text.replace("| 41.2 | 41.2 |", "| 41.2 |"),
+])
+def test_a_garbled_table_is_refused(tmp_path, damage):
+    runs = copy_case(tmp_path)
+    path = runs / "hot" / "loop1" / "spec" / "table.md"
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read_run(runs, "loop1", "hot", case_rows("loop1"))
+
+
+def test_a_figure_line_without_figures_is_refused(tmp_path):
+    runs = copy_case(tmp_path)
+    with pytest.raises(crossings.CrossingsError, match="gave no figures"):
+        crossings.read_figures(runs / "hot" / "comparator.log", "comparator", "hot")
+
+
+def test_the_page_is_written_and_a_missing_value_fails(tmp_path):
+    output = tmp_path / "crossings.rst"
+    status = crossings.main([str(CASE / "config.toml"), str(CASE / "runs"), str(output), "--root", str(ROOT),
+                             "--corners", *CORNERS, "--benches", *BENCHES])
+    text = output.read_text()
+    assert status == 1
+    assert text.startswith(".. generated by python3 -m klover.crossings")
+    assert "Runs of commit " in text
+    assert "     - 41.2 missed" in text
+    assert text.count("     - missing") == 3
+
+
+def test_an_unknown_corner_writes_nothing(tmp_path):
+    output = tmp_path / "crossings.rst"
+    status = crossings.main([str(CASE / "config.toml"), str(CASE / "runs"), str(output), "--root", str(ROOT),
+                             "--corners", "cold", "nowhere", "--benches", *BENCHES])
+    assert status == 1
+    assert not output.exists()

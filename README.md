@@ -59,10 +59,11 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
 
 ## Use
 
-    make sim      # the whole modulator at tt: prints its figures and writes build/modulator_tt.png
-    make check    # unit tests, then signoff run on each configuration in signoff/
+    make sim          # the whole modulator at tt: prints its figures and writes build/modulator_tt.png
+    make check        # unit tests, then signoff run on each configuration in signoff/
+    make crossings    # the shortest bench of each block at the corner crossings, written to doc/crossings.rst
 
-Both targets install the Python packages they need (`requirements.txt`). The project also needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script.
+Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
 ## Layout of the repository
 
@@ -72,5 +73,6 @@ Both targets install the Python packages they need (`requirements.txt`). The pro
 | benches/ | ngspice decks run by signoff at each corner |
 | klover/ | measurement code (bit means, wake-up strobes, noise terms) and the coefficient script |
 | signoff/ | the configuration, the locked limits and the list of open items |
+| crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
 | tests/ | unit tests, planted faults and test cases |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the generated corner-crossing table |
