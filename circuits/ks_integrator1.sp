@@ -30,8 +30,8 @@ XSPN INP S1 lsp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSPP INP S1B lsp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15
 XVPN lsp I1 VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15 tg at 0.9 V
 XVPP lsp I1B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15
-* The cap charged in cycle A is not bottom-plate sampled, because the shared top plate stays on VCMI until
-* B,P1 ends, so the charge of its reference switch lands in the sample. These switches are minimum size.
+* The cap that takes y[2k] keeps its select from A,P1 to the end of B,P1, so both reference switches open
+* after the shared top plate is released and neither cap keeps their charge. They are minimum size all the same.
 XAPP lap DAP VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nmos to VREFN, minimum size
 XANP lap DANB VREFP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pmos to VREFP, minimum size
 XAVPN lap I1 VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/0.15 tg at 0.9 V

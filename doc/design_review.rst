@@ -30,7 +30,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - F4
      - At g = 0.5 the SQNR budget fails, and g = 1 overloads the inner loop.
      - serious
-     - Target g near 0.75, chosen by the coefficient script under swing and stability bounds (see F11).
+     - g chosen by the coefficient script under swing and stability bounds (see F11 and R1): g = 0.8.
      - ``make coefficients`` prints SQNR against level and the peak of a2 u1 / b2. The model's per-non-ideality runs are pending (``model``).
    * - F5
      - A noise row built from .noise plus switch kT/C misses the sampled OTA thermal noise and reads about 34 uVrms where the truth is about 39 uVrms at fast.
@@ -65,7 +65,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - F11
      - The coefficient script's bound of 0.85 on the peak of a2 u1 / b2 cannot hold with g near 0.75. The quantisation part of u1 makes the peak about 1.7 g at -6 dBFS, so the bound allows only g = 0.44 and about 69 dB of ideal SQNR, which fails the 72 dB row before any thermal noise.
      - serious
-     - The swings that the bound protects are bounded directly: u1 within ±0.55 V at -6 dBFS, u2 within 80% of OTA2's ±0.7 V up to -3 dBFS, and the loop stable to -3 dBFS. g is held at 0.75 (a1 = 1/2, a2 = 3/8, b2 = 1/4), where the ideal SQNR is 74.6 dB at -6 dBFS. This changes a constraint of the plan and has not had an independent review.
+     - The swings that the bound protects are bounded directly: u1 within ±0.55 V at -6 dBFS and u2 within 80% of OTA2's ±0.7 V up to -3 dBFS. The second review of the plan took these bounds into the architecture, and the script now chooses g as set out under R1.
      - ``make coefficients`` prints every candidate against all four bounds and the chosen set.
    * - F12
      - The DAC cap charged in cycle A had its reference switch open at the end of A,P1 while the shared top plate was still held at VCMI, so that switch's charge landed in the sample and the cycle-B cap's did not. The 0.08 to 0.19% slot mismatch follows the time slot, not the cap, so the shaping toggle cannot remove it, and it is of the size that costs about 75 dB of SNDR.
