@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# klayout.db comes with the EDA Python where there is one
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/klover_sigma.sim.modulator/spec/modulator/tt
 
-.PHONY: deps sim check test signoff coefficients
+.PHONY: deps sim check test signoff coefficients layout picture
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,7 +17,13 @@ sim: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(LAYOUT_PYTHON) layout/ks_integrator1.py build/layout/ks_integrator1.gds
+
+picture: layout
+	klayout -zz -rd gds=build/layout/ks_integrator1.gds -rd png=doc/ks_integrator1_layout.png -r layout/picture.py
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

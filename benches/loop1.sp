@@ -1,4 +1,6 @@
 ks_integrator1 differential and common-mode loop gain in the integration phase
+* ks_bias feeds the cell. Where it is a cell of the configuration (klover_sigma), signoff drops this copy of it.
+.include ../circuits/ks_bias.sp
 
 * The loops close inside the cell, so no wire can be broken from here. Each loop is taken instead as the return
 * ratio of the amplifier, from two-port admittances measured on identical copies with both ports forced by

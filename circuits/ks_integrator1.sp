@@ -45,12 +45,6 @@ XBVPP lbp I1B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XTP topp S1E VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 nmos, near ground
 XIP topp I1E sump VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 nmos, near ground
 
-* wire load estimates, p side
-CWLSP lsp VSS 80f ; wire load estimate, remove once drawn
-CWLAP lap VSS 40f ; wire load estimate, remove once drawn
-CWLBP lbp VSS 40f ; wire load estimate, remove once drawn
-CWOUTP OUTP VSS 176f ; wire load estimate, remove once drawn
-
 * sampling and dac capacitors, n side
 XCSN1 topn lsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF unit
 XCSN2 topn lsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; unit
@@ -91,12 +85,6 @@ XBVNP lbn I1B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XTN topn S1E VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 nmos, near ground
 XIN topn I1E sumn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/0.15 nmos, near ground
 
-* wire load estimates, n side
-CWLSN lsn VSS 80f ; wire load estimate, remove once drawn
-CWLAN lan VSS 40f ; wire load estimate, remove once drawn
-CWLBN lbn VSS 40f ; wire load estimate, remove once drawn
-CWOUTN OUTN VSS 176f ; wire load estimate, remove once drawn
-
 * differential load
 * The OTA's wideband noise is frozen on Cint1 at the end of each integration, and its variance falls with the
 * load. A cap across the outputs loads the differential mode twice as much as the same area to ground.
@@ -124,7 +112,6 @@ XQMPN rop RST VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XQMPP rop RSTB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XQRPN rcp RST cmref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum tg
 XQRPP rcp RSTB cmref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-CWROP rop VSS 8f ; wire load estimate, remove once drawn
 
 * common-mode feedback, n side
 XCCN cmc OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.25 pF main cap, one array unit
@@ -141,7 +128,6 @@ XQMNN ron RST VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XQMNP ron RSTB VCM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XQRNN rcn RST cmref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum tg
 XQRNP rcn RSTB cmref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-CWRON ron VSS 8f ; wire load estimate, remove once drawn
 
 * reset
 * The integrating capacitor is cleared by holding its plates at VCMI and VCM rather than by a short across it,

@@ -86,9 +86,4 @@ XLN2 ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps
 XQP OUTP vbp2 ldp VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/1 weak inversion
 XQN OUTN vbp2 ldn VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/1
 
-* internal wiring
-Cwire_tail tail VSS 5f ; wire load estimate, remove once drawn
-Cwire_foldp foldp VSS 5f ; wire load estimate, remove once drawn
-Cwire_foldn foldn VSS 5f ; wire load estimate, remove once drawn
-
 .ends
