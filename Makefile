@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# klayout.db comes with the EDA Python where there is one
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/klover_sigma.sim.modulator/spec/modulator/tt
 CROSSINGS := crossings/klover_sigma_crossings.toml
@@ -6,12 +8,12 @@ CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients crossings
+.PHONY: deps sim check test signoff coefficients crossings layout picture
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-sim: deps
+sim: deps layout
 	signoff sim signoff/klover_sigma.toml modulator --corner tt --samples 0
 	$(PYTHON) -m klover.plot $(SIM_RUN)/modulator.dat build/modulator_tt.png \
 		--title "modulator bench, tt, schematic, +0.3 V DC"
@@ -19,7 +21,13 @@ sim: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(LAYOUT_PYTHON) layout/ks_integrator1.py build/layout/ks_integrator1.gds
+
+picture: layout
+	klayout -zz -rd gds=build/layout/ks_integrator1.gds -rd png=doc/ks_integrator1_layout.png -r layout/picture.py
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
@@ -27,7 +35,7 @@ check: test signoff
 coefficients: deps
 	$(PYTHON) -m klover.coefficients
 
-crossings: deps
+crossings: deps layout
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
 	$(PYTHON) -m klover.crossings $(CROSSINGS) build/crossings doc/crossings.rst \
