@@ -29,13 +29,14 @@ vi1 i1 0 pulse(0 {vdd} {start+period+half+5n} 2n 2n {half-10n} {2*period})
 vi1b i1b 0 pulse({vdd} 0 {start+period+half+5n} 2n 2n {half-10n} {2*period})
 vi1e i1e 0 pulse(0 {vdd} {start+period+half+5n} 2n 2n {half-14n} {2*period})
 
-* both caps charged in B,P1: cap A +1 and cap B -1, swapped every slow cycle, so the DAC adds nothing
-vdap dap 0 pulse(0 {vdd} {start+period+20n} 2n 2n {half-25n} {4*period})
-vdapb dapb 0 pulse({vdd} 0 {start+period+20n} 2n 2n {half-25n} {4*period})
+* cap A takes y[2k] from A,P1 to the end of B,P1 and cap B takes y[2k+1] in B,P1, as in ks_clocks; the pairs
+* (+1, -1) and (-1, +1) alternate, so neither a cap mismatch nor a slot error adds to the drift
+vdap dap 0 pulse(0 {vdd} {start+20n} 2n 2n {period+half-25n} {4*period})
+vdapb dapb 0 pulse({vdd} 0 {start+20n} 2n 2n {period+half-25n} {4*period})
 vdbn dbn 0 pulse(0 {vdd} {start+period+20n} 2n 2n {half-25n} {4*period})
 vdbnb dbnb 0 pulse({vdd} 0 {start+period+20n} 2n 2n {half-25n} {4*period})
-vdan dan 0 pulse(0 {vdd} {start+3*period+20n} 2n 2n {half-25n} {4*period})
-vdanb danb 0 pulse({vdd} 0 {start+3*period+20n} 2n 2n {half-25n} {4*period})
+vdan dan 0 pulse(0 {vdd} {start+2*period+20n} 2n 2n {period+half-25n} {4*period})
+vdanb danb 0 pulse({vdd} 0 {start+2*period+20n} 2n 2n {period+half-25n} {4*period})
 vdbp dbp 0 pulse(0 {vdd} {start+3*period+20n} 2n 2n {half-25n} {4*period})
 vdbpb dbpb 0 pulse({vdd} 0 {start+3*period+20n} 2n 2n {half-25n} {4*period})
 

@@ -42,7 +42,7 @@ XBN2 nref nref srcb VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58
 XBN3 nref nref srcb VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4/16
 XBN4 nref nref srcb VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4/16
 XBN5 nref nref srcb VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4/16
-XDN vbn2 vbn2 srcb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.42/8 sits above the cascode vgs by the sink vds
+XDN vbn2 vbn2 srcb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.84/8 sits above the cascode vgs by the sink vds
 XRB srcb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85 ; 80 kOhm carries 3 uA like a sink
 
 * folding sinks, six units for 3 uA
@@ -68,19 +68,19 @@ XCP OUTP vbn2 foldp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XCN OUTN vbn2 foldn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/1
 
 * load replica (CMREF) and pmos cascode bias
-XDL CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one load unit at 0.5 uA, half a load
+XDL CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one load unit at 0.5 uA, half a load
 XNL CMREF nref srcl VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4/16, 0.5 uA
-XDE vbp2 vbp2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.42/16, cascode vsg plus the load vds
+XDE vbp2 vbp2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/16, cascode vsg plus the load vdsat, and vbp2 high enough that XNE stays saturated at slow
 XNE vbp2 nref srcl VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4/16, 0.5 uA
 XRL1 srcl rl1 VSS sky130_fd_pr__res_high_po w=0.35 l=85 ; three 80 kOhm in series for 1 uA at the sink drop
 XRL2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=85 ; 80 kOhm
 XRL3 rl2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=85 ; 80 kOhm
 
 * pmos loads, gates on CMC, two units a side for 1 uA
-XLP1 ldp CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/20, low gm, longest bin for 1/f
-XLP2 ldp CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/20
-XLN1 ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/20
-XLN2 ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2/20
+XLP1 ldp CMC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/20, longest bin for 1/f, wide for a 0.2 V vdsat at slow
+XLP2 ldp CMC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/20
+XLN1 ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/20, longest bin for 1/f, wide for a 0.2 V vdsat at slow
+XLN2 ldn CMC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/20
 
 * pmos cascodes
 XQP OUTP vbp2 ldp VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8/1 weak inversion

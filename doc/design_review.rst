@@ -82,3 +82,18 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - serious
      - DATA is two's complement with +1/-1 weighting, computed on 23 bits and saturated to 22.
      - Pending with the decimator (``decimator``, ``case_full_scale_wrap``). Its bench must hold all-ones and all-zeros cases.
+   * - R1
+     - At fast the first cut's ideal SQNR on pair means (74.6 dB at g = 0.75) and its noise estimate (34.2 uVrms) sum to 72.2 dB, and single records scatter by about 0.8 dB, so the 72 dB row would hold only by chance.
+     - serious
+     - The coefficient script chooses g = 0.8 (Cint1 = 2.5 pF, Cs2 : Cdac2 : Cint2 = 4 : 2 : 8, 75.8 dB over four start states), now asking that SQNR at -3 dBFS stay within 1 dB of its -6 dBFS figure, which g = 0.889 misses (76.1 dB falling to 74.7 dB). OTA1's sampled noise is cut by 2 pF across its outputs, with its currents doubled to keep its settling (see the OTA 1 notes).
+     - ``noise`` prints ``sndr_budget_db``, the ideal SQNR of the netlist's loop gain power-summed with the corner's noise estimate, as the project row ``sndr_budget`` (at least 73.0 dB at every corner). The model replaces it (``model``).
+   * - R2
+     - OTA1's output branch carried 0.25 uA, the difference of a 1.25 uA sink and half a 2 uA tail mirrored from separate chains, about 25% at one sigma, so at -3 sigma the load could not source a large step.
+     - serious
+     - Each OTA takes one reference current, and its sinks are mirrored from a pmos feed of the same reference as the tail. OTA1's branch is a quarter of its tail (1 uA of 4 uA) and OTA2's a quarter of its own (0.125 uA of 0.5 uA).
+     - ``headroom`` prints ``ota1_branch_ua`` and ``ota2_branch_ua``. Project rows ``ota1_branch_current`` and ``ota2_branch_current`` hold them at half their design values over 30 fixed seeds at fast.
+   * - R3
+     - The first review gave the DAC cap mismatch about four times too small, so a model run at that figure would show no difference between shaping on and off.
+     - moderate
+     - The F3 row gives d = 0.54% at three sigma. The kit's simulation model holds a smaller MIM mismatch (0.47% over the square root of the area in um2): 30 fixed seeds give 0.035% at one sigma for cap A against cap B, 0.10% at three sigma. The model must use the larger figure to show the shaping.
+     - ``dac_match`` over 30 seeds (``dac_pair_mismatch``, at most 0.54% at three sigma). The model's runs with shaping on and off are pending (``model``).

@@ -417,18 +417,18 @@ for k in range(10):
 tap_strip(XC - 52.75, XC + 52.75, Y_VDD_T, False, "VDD")
 box("psdm", XC - 52.875, Y_TAIL - 8.125, XC + 52.875, Y_TAIL + 0.125)
 
-# loads XLP, XLN and replica XDL (2/20) between dummies, cascode bias XDE (0.42/16), cascodes XQP, XQN (8/1)
+# loads XLP, XLN and replica XDL (8/20) between dummies, cascode bias XDE (4/16), cascodes XQP, XQN (8/1)
 LOADS = [("VDD", "VDD"), ("ldp", "cmc"), ("ldn", "cmc"), ("cmref", "cmref"), ("ldn", "cmc"), ("ldp", "cmc"),
          ("VDD", "VDD"), ("vbp2", "vbp2")]
 for k, (drain, gate) in enumerate(LOADS):
-    w, l, x = (0.42, 16.0, XC + 17.5) if drain == "vbp2" else (2.0, 20.0, XC - 10.6 + 3.2 * k)
+    w, l, x = (4.0, 16.0, XC + 29.5) if drain == "vbp2" else (8.0, 20.0, XC - 37.0 + 9.4 * k)
     unit = mos(x, Y_LOAD - l - 2 * SD, w, l, [drain, "VDD"], [gate], transpose=True)
     supply([t for t in unit if t[3] > Y_LOAD - 5], {"VDD"}, Y_VDD_T)
     to_channels([t for t in unit if t[3] < Y_LOAD - 5], {net: CD for net in ("VDD", drain, gate)})
-for x, nets in ((XC - 15.0, ["ldp", "OUTP"]), (XC + 12.8, ["OUTN", "ldn"])):
+for x, nets in ((XC - 41.5, ["ldp", "OUTP"]), (XC + 36.0, ["OUTN", "ldn"])):
     unit = mos(x, Y_LOAD - 21.1, 8.0, 1.0, nets, ["vbp2"], pads="bottom")
     to_channels(unit, {net: CD for net in nets + ["vbp2"]})
-box("psdm", XC - 15.125, Y_LOAD - 21.225, XC + 18.125, Y_LOAD + 0.125)
+box("psdm", XC - 41.625, Y_LOAD - 21.225, XC + 38.225, Y_LOAD + 0.125)
 box("nwell", XC - 53.3, Y_VDD_L - 0.5, XC + 53.3, Y_TAIL + 0.3)
 tap_strip(XC - 52.75, XC + 52.75, Y_VDD_L, False, "VDD")
 
@@ -443,10 +443,10 @@ for k, name in enumerate(SINKS):
     to_channels([t for t in unit if t[3] > Y_SINK - 8 or t[1] == "g"], {drain: CD, gate: CD})
     to_channels([t for t in unit if t[3] < Y_SINK - 8 and t[1] == "sd"], {source: CF})
 
-# nmos cascodes XCP, XCN (8/1) beside the row, and their bias XDN (0.42/8)
+# nmos cascodes XCP, XCN (8/1) beside the row, and their bias XDN (0.84/8)
 cascodes = mos(XC - 54.8, Y_SINK - 8.0, 8.0, 1.0, ["foldp", "OUTP"], ["vbn2"])
 cascodes += mos(XC + 52.7, Y_SINK - 8.0, 8.0, 1.0, ["OUTN", "foldn"], ["vbn2"])
-cascodes += mos(XC - 65.0, Y_SINK - 0.42, 0.42, 8.0, ["vbn2", "srcb"], ["vbn2"])
+cascodes += mos(XC - 65.0, Y_SINK - 0.84, 0.84, 8.0, ["vbn2", "srcb"], ["vbn2"])
 to_channels(cascodes, {net: CD for net in ("foldp", "OUTP", "OUTN", "foldn", "vbn2", "srcb")})
 box("nsdm", XC - 65.125, Y_SINK - 17.225, XC + 54.925, Y_SINK + 0.125)
 tap_strip(XC - 65.0, XC + 54.0, Y_VSS_S1, True, "VSS")

@@ -33,3 +33,14 @@ Minimum refresh switch on the output side
 With 0.42/0.15 gates between the outputs and the refresh caps, a transient with full DAC steps at tt gave an
 integrator gain 0.14% high. With 1/0.15 gates it is 0.03% high at tt. The control side keeps minimum gates, because
 their charge goes into cmc.
+
+Slot error with the held select
+-------------------------------
+
+The clock block now raises the select of the cap that takes y[2k] in A,P1 and holds it to the end of B,P1, and
+charges the other cap in B,P1, so both reference switches open after S1E. The ``slot_error`` deck drives the extracted
+ks_integrator1 on ideal phases with zero input, +1 always in the cycle-A slot and -1 in the cycle-B slot, the caps
+swapping slots every slow cycle, and subtracts the drift of a second copy whose pattern cancels both a cap mismatch and
+a slot error (the first copy of the extracted cell alone drifted by the cell's own 0.055 mV offset, which read as a
+0.019% slot error at tt). The slot error is 0.00002% at tt, 0.0001% at slow and 0.0001% at fast (project row
+``dac_slot_error``, at most 0.02%). The same deck with the cycle-A select falling at the end of A,P1 gave 1.6% at tt.

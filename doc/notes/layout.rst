@@ -23,7 +23,7 @@ GN         tracks of the nmos switch gates, and the gates and drains of the inpu
 pair       XIP1-4 and XIN1-4 as 32 fingers of 10/1 in their own n-well on tail
 CB         tracks of tail, sump, nref, IB and vbn2
 tail       XT1-8, XF1-5, XBP1-4 and XPB, 8/4 units in one row
-loads      XLP1-2, XLN1-2 and XDL (2/20) in one row, XDE, and the cascodes XQP and XQN
+loads      XLP1-2, XLN1-2 and XDL (8/20) in one row, XDE (4/16), and the cascodes XQP and XQN
 CD         tracks of the load, cascode and sink terminals
 sinks      XSP1-6, XSN1-6, XBN1-5, XNL and XNE, 4/16 units in one row, with XCP, XCN and XDN at its ends
 CF         tracks of the sink sources
