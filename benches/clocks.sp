@@ -75,6 +75,11 @@ ccycle CYCLE_A 0 20f
 run
 let half = mean(v(VDD))/2
 let select = v(D2P) + v(D2N)
+* each DAC cap select rises once a slow cycle: the cap for y[2k] in A,P1 (the sum crosses half a
+* supply) and the other in B,P1 (one and a half); a meas that fails keeps its old value, so the new
+* delays and levels start from values that fail
+let cap_select = v(DAP) + v(DAN) + v(DBP) + v(DBN)
+let cap_b_level = 3*half
 
 * wake-up
 meas tran pd_release when v(PD)=half fall=1 > /dev/null
@@ -89,7 +94,7 @@ let wake_cycles = floor(wake/period)
 * and its early copy must fall before either half starts to turn off
 let gaps = vector(44)*0 + 1
 let leads = vector(44)*0 + 1
-let delays = vector(15)*0 + 1
+let delays = vector(31)*0 + 1
 let k = 1
 while k < 16
   let next = k + 1
@@ -109,6 +114,18 @@ while k < 16
   let gaps[slot] = (p1_on + p1b_on - abs(p1_on - p1b_on))/2 - (p2b_off + abs(p2b_off))/2
   let leads[slot] = (p2b_off - abs(p2b_off))/2 - p2e_off
   let delays[k - 1] = select_on - p1_on
+  let k = k + 1
+end
+let k = 1
+while k < 9
+  let fast_a = 2*k - 1
+  let fast_b = 2*k
+  let cap_a_delay = -1
+  let cap_b_delay = -1
+  meas tran cap_a_delay trig v(P1) val=half rise=$&fast_a td=reset_release targ cap_select val=half rise=$&k td=reset_release > /dev/null
+  meas tran cap_b_delay trig v(P1) val=half rise=$&fast_b td=reset_release targ cap_select val=cap_b_level rise=$&k td=reset_release > /dev/null
+  let delays[13 + 2*k] = cap_a_delay
+  let delays[14 + 2*k] = cap_b_delay
   let k = k + 1
 end
 
@@ -134,8 +151,13 @@ while k < 8
 end
 
 * cap assignment, sampled in the middle of each P1
-* codes DAP 1, DAN 2, DBP 4, DBN 8 for the 16 fast cycles after reset; both caps charge in cycle B
-compose expected values 0 6 0 5 0 10 0 9 0 10 0 5 0 6 0 9
+* codes DAP 1, DAN 2, DBP 4, DBN 8 for the 16 fast cycles after reset, from tests/cases/clocks_pattern.txt:
+* in cycle A only the select of the cap for y[2k] is high, in cycle B it is still high and the other cap's joins it
+compose expected values 4 6 1 5 8 10 1 9 2 10 4 5 2 6 8 9
+* the select raised in A,P1 must hold through A,P2 and into B,P1 without a dip: its nmos gate stays above 0.9 vdd
+* and its pmos gate below 0.1 vdd from the middle of A,P1 to the middle of B,P1
+let held_high = 1.8*half
+let held_low = 0.2*half
 let assignment_errors = 0
 let slow = 0
 while slow < 8
@@ -153,6 +175,35 @@ while slow < 8
     let wrong = wrong + (code ne expected[fast])
     let fast = fast + 1
   end
+  let k = 2*slow + 1
+  let next = k + 1
+  meas tran p1a_rise when v(P1)=half rise=$&k td=reset_release > /dev/null
+  meas tran p1b_rise when v(P1)=half rise=$&next td=reset_release > /dev/null
+  let from_a = p1a_rise + period/4
+  let to_b = p1b_rise + period/4
+  let dap_min = 0
+  let dan_min = 0
+  let dbp_min = 0
+  let dbn_min = 0
+  let dapb_max = 2*half
+  let danb_max = 2*half
+  let dbpb_max = 2*half
+  let dbnb_max = 2*half
+  meas tran dap_min min v(DAP) from=from_a to=to_b > /dev/null
+  meas tran dan_min min v(DAN) from=from_a to=to_b > /dev/null
+  meas tran dbp_min min v(DBP) from=from_a to=to_b > /dev/null
+  meas tran dbn_min min v(DBN) from=from_a to=to_b > /dev/null
+  meas tran dapb_max max v(DAPB) from=from_a to=to_b > /dev/null
+  meas tran danb_max max v(DANB) from=from_a to=to_b > /dev/null
+  meas tran dbpb_max max v(DBPB) from=from_a to=to_b > /dev/null
+  meas tran dbnb_max max v(DBNB) from=from_a to=to_b > /dev/null
+  let first = 2*slow
+  let held = expected[first]
+  let dips = (held eq 1)*((dap_min lt held_high) + (dapb_max gt held_low))
+  let dips = dips + (held eq 2)*((dan_min lt held_high) + (danb_max gt held_low))
+  let dips = dips + (held eq 4)*((dbp_min lt held_high) + (dbpb_max gt held_low))
+  let dips = dips + (held eq 8)*((dbn_min lt held_high) + (dbnb_max gt held_low))
+  let wrong = wrong + dips
   let assignment_errors = assignment_errors + (wrong gt 0)
   let slow = slow + 1
 end
@@ -160,26 +211,33 @@ end
 * reference switches open after the top-plate switches
 * the top-plate nmos at VCMI is taken as off only below 0.3 vdd, a reference nmos already below 0.7 vdd
 * and a reference pmos above 0.3 vdd, so each lag is a lower bound
-let ref_n1 = v(DAP) + v(DAN) + v(DBP) + v(DBN)
-let ref_p1 = v(DAPB) + v(DANB) + v(DBPB) + v(DBNB)
+* each DAC cap is taken alone, so the select held from A,P1 counts as much as the one raised in B,P1:
+* a cap's two nmos selects are never high together and its pmos pair never low together, so each sum
+* below crosses its level once a slow cycle, when that cap is released at the end of B,P1
+let ref_na = v(DAP) + v(DAN)
+let ref_pa = v(DAPB) + v(DANB)
+let ref_nb = v(DBP) + v(DBN)
+let ref_pb = v(DBPB) + v(DBNB)
 let ref_n2 = v(D2P) + v(D2N)
 let ref_p2 = v(D2PB) + v(D2NB)
 let top_off = 0.6*half
-let n1_off = 2.8*half
-let p1_off = 5.2*half
-let n2_off = 1.4*half
-let p2_off = 2.6*half
-let lags = vector(28)*0 + 1
+let n_off = 1.4*half
+let p_off = 2.6*half
+let lags = vector(42)*0 + 1
 let k = 1
 while k < 8
-  meas tran n1_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_n1 val=n1_off fall=$&k td=reset_release > /dev/null
-  meas tran p1_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_p1 val=p1_off rise=$&k td=reset_release > /dev/null
-  let lags[2*k - 2] = n1_lag
-  let lags[2*k - 1] = p1_lag
-  meas tran n2_lag trig v(P1E) val=top_off fall=$&k td=reset_release targ ref_n2 val=n2_off fall=$&k td=reset_release > /dev/null
-  meas tran p2_lag trig v(P1E) val=top_off fall=$&k td=reset_release targ ref_p2 val=p2_off rise=$&k td=reset_release > /dev/null
-  let lags[12 + 2*k] = n2_lag
-  let lags[13 + 2*k] = p2_lag
+  meas tran na_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_na val=n_off fall=$&k td=reset_release > /dev/null
+  meas tran pa_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_pa val=p_off rise=$&k td=reset_release > /dev/null
+  meas tran nb_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_nb val=n_off fall=$&k td=reset_release > /dev/null
+  meas tran pb_lag trig v(S1E) val=top_off fall=$&k td=reset_release targ ref_pb val=p_off rise=$&k td=reset_release > /dev/null
+  let lags[4*k - 4] = na_lag
+  let lags[4*k - 3] = pa_lag
+  let lags[4*k - 2] = nb_lag
+  let lags[4*k - 1] = pb_lag
+  meas tran n2_lag trig v(P1E) val=top_off fall=$&k td=reset_release targ ref_n2 val=n_off fall=$&k td=reset_release > /dev/null
+  meas tran p2_lag trig v(P1E) val=top_off fall=$&k td=reset_release targ ref_p2 val=p_off rise=$&k td=reset_release > /dev/null
+  let lags[26 + 2*k] = n2_lag
+  let lags[27 + 2*k] = p2_lag
   let k = k + 1
 end
 let reference_lag_ns = vecmin(lags)*1e9

@@ -1,67 +1,95 @@
 .subckt ks_clocks VDD VSS CLK PD Y YB RST RSTB P1 P1B P1E P2 P2B P2E CMP S1 S1B S1E I1 I1B I1E
 + DAP DAPB DAN DANB DBP DBPB DBN DBNB D2P D2PB D2N D2NB BIT CYCLE_A
 
-* power-down synchroniser and clock gate
-xpdb PD VSS VSS VDD VDD pdb sky130_fd_sc_hd__inv_1 ; resets the synchroniser and the done flop
-xsync1 CLK VDD pdb VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtp_1 ; first stage, may go metastable on the release edge
-xsync2 CLK sync pdb VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1 ; second stage, a whole clock period to resolve
-xgate CLK run VSS VSS VDD VDD ckb sky130_fd_sc_hd__nand2_1 ; stops every clock below it in power-down
-xck ckb VSS VSS VDD VDD ck sky130_fd_sc_hd__inv_1 ; clock for the counter, the shaping flop and P2E
-
-* wake counter
-xcounting PD RSTB VSS VSS VDD VDD counting sky130_fd_sc_hd__nor2_1 ; holds the counter at zero in power-down and once awake
-xcount0 ck count0b counting VSS VSS VDD VDD count0 count0b sky130_fd_sc_hd__dfrbp_1 ; ripple stage
-xcount1 count0b count1b counting VSS VSS VDD VDD count1 count1b sky130_fd_sc_hd__dfrbp_1 ; ripple stage
-xcount2 count1b count2b counting VSS VSS VDD VDD count2 count2b sky130_fd_sc_hd__dfrbp_1 ; ripple stage
-xcount3 count2b count3b counting VSS VSS VDD VDD count3 count3b sky130_fd_sc_hd__dfrbp_1 ; falls on the sixteenth edge
-xdone count3b VDD pdb VSS VSS VDD VDD RSTB RST sky130_fd_sc_hd__dfrbp_1 ; drives RST and RSTB directly, both move only at wake and power-down
+* power-down synchroniser
+xpd_b PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_1 ; resets the synchroniser
+xsync1 CLK VDD pd_b VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtp_1 ; first stage, may go metastable on the release edge
+xsync2 CLK sync pd_b VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1 ; second stage, a whole clock period to resolve
+xrun_b run VSS VSS VDD VDD run_b sky130_fd_sc_hd__inv_1 ; holds P2E off in power-down
+xclock_b CLK run VSS VSS VDD VDD clock_b sky130_fd_sc_hd__nand2_1 ; holds P1E off in power-down
 
 * non-overlapping fast phases
-xp1e ckb P2 RST VSS VSS VDD VDD P1E sky130_fd_sc_hd__nor3_1 ; starts only once P2, the last of the P2 group, is low
-xp1b P1E P1E VSS VSS VDD VDD P1B sky130_fd_sc_hd__nor2_1 ; slow series pull-up into 60 fF gives P1E its lead in one stage
-xp1 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_1 ; last of the P1 group to fall, fed back to P2E
-xp2e ck P1 RST VSS VSS VDD VDD P2E sky130_fd_sc_hd__nor3_1 ; starts only once P1 is low
-xp2b P2E P2E VSS VSS VDD VDD P2B sky130_fd_sc_hd__nor2_1 ; series pull-up gives P2E its lead
-xp2 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_1 ; last of the P2 group to fall, fed back to P1E
-xlow_half P1 ck VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low and P1 fallen, a gate earlier than P2E
-xcmp P2 low_half RST VSS VSS VDD VDD CMP sky130_fd_sc_hd__nor3_1 ; rises once P2 is low, stays up through P1, drops before P2B can fall
+* The phases run from the end of power-down, through the wake count, so that the wake counter and the
+* cycle flags are latches on P1 and P2. RST holds every switch phase derived from them off until then.
+xp2e CLK run_b P1 VSS VSS VDD VDD P2E sky130_fd_sc_hd__nor3_1 ; starts only once P1, the last of the P1 group, is low, P1 on the fast input
+xp2b P2E VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1 ; single pull-up into 80 fF gives P2E its lead
+xp2 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_4 ; fast edge into 80 fF, so the latches beside it see a short step
+xp1e clock_b P2 VSS VSS VDD VDD P1E sky130_fd_sc_hd__nor2_1 ; starts only once P2 is low, P2 on the fast input
+xp1b P1E VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1 ; single pull-up into 80 fF gives P1E its lead
+xp1 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_4 ; fast edge into 80 fF, so the latches beside it see a short step
+xlow_half P1 CLK VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low and P1 fallen
+xcmp RST low_half P2 VSS VSS VDD VDD CMP sky130_fd_sc_hd__nor3_1 ; rises once P2 is low, stays up through P1, drops before P2B can fall
+xp1_n P1 VSS VSS VDD VDD p1_n sky130_fd_sc_hd__inv_1 ; falls after P1 rises, rises after P1 falls
+xp1_late p1_n p1_n VSS VSS VDD VDD p1_late sky130_fd_sc_hd__nor2_1 ; series pull-up, rises well after P1 is up
 
-* cycle flag and integrator 1 phases
-xcycle P1 cycleb RSTB VSS VSS VDD VDD CYCLE_A cycleb sky130_fd_sc_hd__dfrbp_1 ; moves on P1 rising while every P2 signal is low, Q drives the pin
-xs1 cycleb P1B VSS VSS VDD VDD S1 sky130_fd_sc_hd__nand2_1 ; spans A,P1 to B,P1 without a gap and is low in reset through the flag
-xs1b cycleb P1B VSS VSS VDD VDD S1B sky130_fd_sc_hd__and2_1 ; beside S1 rather than after it, so both halves turn off together
-xs1e CYCLE_A P1E VSS VSS VDD VDD S1E sky130_fd_sc_hd__or2_1 ; early copy from P1E
-xi1 CYCLE_A P2B VSS VSS VDD VDD I1 sky130_fd_sc_hd__nor2_1 ; B,P2 only, follows P2B so it is off well before S1 turns on
-xi1b CYCLE_A P2B VSS VSS VDD VDD I1B sky130_fd_sc_hd__or2_1 ; beside I1 rather than after it, so both halves turn off together
-xi1e cycleb P2E VSS VSS VDD VDD I1E sky130_fd_sc_hd__and2_1 ; early copy from P2E
+* cycle flags
+* CYCLE_A moves only once P1 is fully up, so the hold terms that pass from the flag to P1 at the
+* start of B,P1 cannot dip. The flags reset to the state before a cycle B and then toggle every cycle.
+xcycle next_b p1_late run VSS VSS VDD VDD cycle_b CYCLE_A sky130_fd_sc_hd__dlrbp_1 ; cycle flag, transparent late in P1
+xnext cycle_b P2E run VSS VSS VDD VDD next_a next_b sky130_fd_sc_hd__dlrbp_1 ; flag of the next P1, transparent while P2E is high, stable through P1
 
-* delayed P1
-xlate P1 VSS VSS VDD VDD late sky130_fd_sc_hd__clkdlybuf4s50_1 ; gives the comparator and the cap-bit muxes time to settle, slower at ss like both of them
-xlateb P1 late VSS VSS VDD VDD lateb sky130_fd_sc_hd__nand2_1 ; falls on late, rises with P1 so every reference switch opens after the top-plate switches
-xd2p lateb YB VSS VSS VDD VDD D2P sky130_fd_sc_hd__nor2_1 ; y = +1
-xd2pb D2P VSS VSS VDD VDD D2PB sky130_fd_sc_hd__inv_1 ; complement
-xd2n lateb Y VSS VSS VDD VDD D2N sky130_fd_sc_hd__nor2_1 ; y = -1
-xd2nb D2N VSS VSS VDD VDD D2NB sky130_fd_sc_hd__inv_1 ; complement
+* wake counter
+* Three more latch pairs divide the flags by eight. Each pair's windows are states of the pair below,
+* microseconds apart, and the last change moves only between P2 falling and P1 rising, so RST falls
+* there, before the first cycle A, sixteen cycles after the first clock edge that the synchroniser saw.
+xopen_a1 cycle_b next_b RSTB VSS VSS VDD VDD open_a1 sky130_fd_sc_hd__nor3_1 ; flags in state 11, wake only
+xopen_b1 CYCLE_A next_a RSTB VSS VSS VDD VDD open_b1 sky130_fd_sc_hd__nor3_1 ; flags in state 00, wake only
+xmaster1 count1_b open_a1 run VSS VSS VDD VDD master1 sky130_fd_sc_hd__dlrtp_1 ; first stage, master
+xcount1 master1 open_b1 run VSS VSS VDD VDD count1 count1_b sky130_fd_sc_hd__dlrbp_1 ; first stage, slave
+xopen_a2 master1 count1 release_window VSS VSS VDD VDD open_a2 sky130_fd_sc_hd__and3_1 ; first stage in state 11, before P1 only
+xopen_b2 master1 count1 VSS VSS VDD VDD open_b2 sky130_fd_sc_hd__nor2_1 ; first stage in state 00
+xmaster2 count2_b open_a2 run VSS VSS VDD VDD master2 sky130_fd_sc_hd__dlrtp_1 ; second stage, master
+xcount2 master2 open_b2 run VSS VSS VDD VDD count2 count2_b sky130_fd_sc_hd__dlrbp_1 ; second stage, slave
+xopen_a3 master2 count2 VSS VSS VDD VDD open_a3 sky130_fd_sc_hd__and2_1 ; second stage in state 11
+xopen_b3 master2 count2 VSS VSS VDD VDD open_b3 sky130_fd_sc_hd__nor2_1 ; second stage in state 00
+xmaster3 count3_b open_a3 run VSS VSS VDD VDD master3 sky130_fd_sc_hd__dlrtp_1 ; third stage, master
+xcount3 master3 open_b3 run VSS VSS VDD VDD count3 count3_b sky130_fd_sc_hd__dlrbp_1 ; third stage, slave
+xrelease_window clock_b P2 P1 RSTB VSS VSS VDD VDD release_window sky130_fd_sc_hd__nor4_1 ; clock high with both phases low, closes a phase before the flags move
+xdone master3 count3_b master2 count2_b VSS VSS VDD VDD done sky130_fd_sc_hd__nor4_1 ; counter states 01 and 01, reached only after fifteen cycles
+xrst done VSS VSS VDD VDD RST sky130_fd_sc_hd__inv_1 ; RST moves only at wake and power-down
+xrstb RST VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1 ; RSTB after RST
+
+* integrator 1 phases
+xs1 cycle_b P1B RST VSS VSS VDD VDD S1 sky130_fd_sc_hd__a21oi_1 ; spans A,P1 to B,P1 without a gap, off in reset
+xs1b CYCLE_A P1 RSTB VSS VSS VDD VDD S1B sky130_fd_sc_hd__o21ai_1 ; complement from P1, so it follows S1
+xs1e CYCLE_A P1E RSTB VSS VSS VDD VDD S1E sky130_fd_sc_hd__o21a_1 ; early copy from P1E
+xi1 CYCLE_A RST P2B VSS VSS VDD VDD I1 sky130_fd_sc_hd__nor3_1 ; B,P2 only, follows P2B so it is off well before S1 turns on
+xi1b cycle_b RSTB P2 VSS VSS VDD VDD I1B sky130_fd_sc_hd__nand3_1 ; beside I1 rather than after it
+xi1e cycle_b RSTB P2E VSS VSS VDD VDD I1E sky130_fd_sc_hd__and3_1 ; early copy from P2E
+
+* integrator 2 selects
+xd2p RST YB p1_n VSS VSS VDD VDD D2P sky130_fd_sc_hd__nor3_1 ; y = +1, three-high pull-up delays it after P1
+xd2pb D2P VSS VSS VDD VDD D2PB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
+xd2n RST Y p1_n VSS VSS VDD VDD D2N sky130_fd_sc_hd__nor3_1 ; y = -1, three-high pull-up delays it after P1
+xd2nb D2N VSS VSS VDD VDD D2NB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
 
 * mismatch shaping
-* Both DAC caps are charged in B,P1 and open together after S1E, so neither cycle's bit carries the
-* charge of a reference switch that opens while the top plate is still held. The cap that takes
-* y[2k] is the one the toggle names, which in cycle B is A when shape is high.
-xshape ck shape_next RSTB VSS VSS VDD VDD shape shapeb sky130_fd_sc_hd__dfrbp_1 ; takes the bit of the ending cycle before CMP rises again
-xshape_next shape Y VSS VSS VDD VDD shape_next sky130_fd_sc_hd__xnor2_1 ; flips on every -1 bit
-xfirst ck Y VSS VSS VDD VDD first sky130_fd_sc_hd__dfxtp_1 ; holds y[2k] through cycle B
-xbitab Y first shape VSS VSS VDD VDD bitab sky130_fd_sc_hd__mux2i_1 ; bit of cap A, inverted
-xbita bitab VSS VSS VDD VDD bita sky130_fd_sc_hd__inv_1 ; bit of cap A
-xbitbb first Y shape VSS VSS VDD VDD bitbb sky130_fd_sc_hd__mux2i_1 ; bit of cap B, inverted
-xbitb bitbb VSS VSS VDD VDD bitb sky130_fd_sc_hd__inv_1 ; bit of cap B
-xdap lateb CYCLE_A bitab VSS VSS VDD VDD DAP sky130_fd_sc_hd__nor3_1 ; cap A to +1 in B,P1
-xdapb DAP VSS VSS VDD VDD DAPB sky130_fd_sc_hd__inv_1 ; complement
-xdan lateb CYCLE_A bita VSS VSS VDD VDD DAN sky130_fd_sc_hd__nor3_1 ; cap A to -1 in B,P1
-xdanb DAN VSS VSS VDD VDD DANB sky130_fd_sc_hd__inv_1 ; complement
-xdbp lateb CYCLE_A bitbb VSS VSS VDD VDD DBP sky130_fd_sc_hd__nor3_1 ; cap B to +1 in B,P1
-xdbpb DBP VSS VSS VDD VDD DBPB sky130_fd_sc_hd__inv_1 ; complement
-xdbn lateb CYCLE_A bitb VSS VSS VDD VDD DBN sky130_fd_sc_hd__nor3_1 ; cap B to -1 in B,P1
-xdbnb DBN VSS VSS VDD VDD DBNB sky130_fd_sc_hd__inv_1 ; complement
+* toggle high names cap B. In A,P1 first_on_a = y xnor toggle puts +1 on the cap the toggle does not name
+* and -1 on the cap it names. In B,P2 the toggle takes first_on_a xnor y[2k+1], which changes it only after
+* an unequal pair, so it holds from A,P1 to the end of B,P1 and first_bit gives y[2k] back in cycle B.
+xfirst_gate P1 next_a VSS VSS VDD VDD first_gate sky130_fd_sc_hd__nand2_1 ; A,P1 only
+xfirst_next Y toggle VSS VSS VDD VDD first_next sky130_fd_sc_hd__xnor2_1 ; cap of y[2k] before it is held
+xfirst first_next first_gate VSS VSS VDD VDD first_on_a first_on_b sky130_fd_sc_hd__dlxbn_1 ; closes at the end of A,P1, long before y changes
+xtoggle_gate CYCLE_A CLK P2B VSS VSS VDD VDD toggle_gate sky130_fd_sc_hd__nor3_1 ; B,P2 up to the clock edge, before the next decision
+xtoggle_next first_on_a Y VSS VSS VDD VDD toggle_next sky130_fd_sc_hd__xnor2_1 ; flips the toggle on an unequal pair
+xtoggle toggle_next toggle_gate RSTB VSS VSS VDD VDD toggle sky130_fd_sc_hd__dlrtp_1 ; names cap A from reset
+xfirst_bit first_on_a toggle VSS VSS VDD VDD first_bit sky130_fd_sc_hd__xnor2_1 ; y[2k], also while y[2k+1] is on Y
+xfirst_bit_b first_bit VSS VSS VDD VDD first_bit_b sky130_fd_sc_hd__inv_1 ; complement for the other select
+
+* DAC cap selects
+* The cap of y[2k] is selected from A,P1 to the end of B,P1 through P1 or CYCLE_A, which changes only
+* inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls one gate after P1.
+xheld_window P1 CYCLE_A RSTB VSS VSS VDD VDD held_window_b sky130_fd_sc_hd__o21ai_1 ; low from A,P1 to the end of B,P1
+xsecond_a P1 next_b first_on_b RSTB VSS VSS VDD VDD second_a_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap A is second
+xsecond_b P1 next_b first_on_a RSTB VSS VSS VDD VDD second_b_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap B is second
+xdap first_bit_b first_on_b held_window_b YB second_a_b VSS VSS VDD VDD DAP sky130_fd_sc_hd__o32ai_1 ; cap A to +1, window on the inputs next to the output
+xdapb DAP VSS VSS VDD VDD DAPB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
+xdan first_bit first_on_b held_window_b Y second_a_b VSS VSS VDD VDD DAN sky130_fd_sc_hd__o32ai_1 ; cap A to -1
+xdanb DAN VSS VSS VDD VDD DANB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
+xdbp first_bit_b first_on_a held_window_b YB second_b_b VSS VSS VDD VDD DBP sky130_fd_sc_hd__o32ai_1 ; cap B to +1
+xdbpb DBP VSS VSS VDD VDD DBPB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
+xdbn first_bit first_on_a held_window_b Y second_b_b VSS VSS VDD VDD DBN sky130_fd_sc_hd__o32ai_1 ; cap B to -1
+xdbnb DBN VSS VSS VDD VDD DBNB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
 
 * wiring to the integrators and the comparator
 Cwire_p1 P1 VSS 20f ; wire load estimate, remove once drawn
@@ -93,5 +121,5 @@ Cwire_rst RST VSS 30f ; wire load estimate, remove once drawn
 Cwire_rstb RSTB VSS 30f ; wire load estimate, remove once drawn
 
 * bit pin
-xbit Y VSS VSS VDD VDD BIT sky130_fd_sc_hd__buf_1 ; keeps the pin load off the comparator latch
+xbit YB VSS VSS VDD VDD BIT sky130_fd_sc_hd__inv_1 ; keeps the pin load off the comparator latch
 .ends
