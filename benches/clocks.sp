@@ -246,6 +246,6 @@ let gap_ns = vecmin(gaps)*1e9
 let early_ns = vecmin(leads)*1e9
 let delay_ns = vecmin(delays)*1e9
 print gap_ns early_ns delay_ns reference_lag_ns wake_cycles assignment_errors
-rusage time
+rusage time accept traniter
 .endc
 .end

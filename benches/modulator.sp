@@ -32,12 +32,13 @@ CCYCLE cycle_a 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.vcmi) i(VDD)
+save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(xmod.vcmi) i(VDD)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 run
 rusage time accept traniter
 let clk = v(clk)
 let pd = v(pd)
+let rst = v(xmod.rst)
 let cycle_a = v(cycle_a)
 let bit = v(bit)
 let v1 = v(xmod.v1p) - v(xmod.v1n)
@@ -48,7 +49,7 @@ let sum1p = v(xmod.xint1.sump)
 let sum1n = v(xmod.xint1.sumn)
 let sum2p = v(xmod.xint2.sump)
 let sum2n = v(xmod.xint2.sumn)
-linearize clk pd cycle_a bit v1 v2 vcmi charge sum1p sum1n sum2p sum2n
-wrdata modulator.dat clk pd cycle_a bit v1 v2 vcmi charge sum1p sum1n sum2p sum2n
+linearize clk pd rst cycle_a bit v1 v2 vcmi charge sum1p sum1n sum2p sum2n
+wrdata modulator.dat clk pd rst cycle_a bit v1 v2 vcmi charge sum1p sum1n sum2p sum2n
 .endc
 .end

@@ -50,7 +50,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - F8
      - A 5.12 ms full-modulator transient costs far more CPU than planned, and a clock block of kit cells can dominate it.
      - serious
-     - ``ks_clocks`` was timed alone over 32 cycles at tt before the benches were written (``doc/notes/clocks_cpu.rst``) and cut from 51 to 44 cells. The long decks set a maximum step of 1 us and use KLU with device bypass, and the mismatch run holds 3 samples.
+     - ``ks_clocks`` was timed alone over 32 cycles at tt before the benches were written (``doc/notes/clocks_cpu.rst``) and cut to 48 cells (476 transistors). The long decks set a maximum step of 1 us and use KLU with device bypass, and the mismatch run holds 3 samples.
      - ``.ci/run`` prints the CPU time of every ngspice run and the wall time of the whole run.
    * - F9
      - Transmission gates near 0.9 V are weak at slow, so a 0.5 pF cap settles to only 0.2% in one phase.

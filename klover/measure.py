@@ -21,6 +21,7 @@ CM_BY = 600e-6
 BIT_DELAY = 1e-6
 STROBE_LEAD = 100e-9
 WAKE_TOLERANCE = 10e-3
+DECISION_MARGIN = 5e-3
 FINAL_STROBES = 16
 
 
@@ -57,10 +58,9 @@ def corrected_mean(bits, u1_start, u1_end, a1=A1):
 def window(table, after=None, settle=SETTLE_CYCLES, count=AVERAGE_CYCLES):
     """Fast P1 edges of the averaging window: the first cycle-A edge after `after`, plus settle cycles.
 
-    CYCLE_A stays low until the wake counter releases the loop, so by default the window
-    opens at the first cycle A after the PD release."""
+    By default the window opens at the first cycle A after the wake counter lets RST fall."""
     if after is None:
-        after = release_time(table)
+        after = reset_release(table)
     edges = clock_edges(table)
     openers = cycle_a_edges(table, edges)
     openers = openers[openers >= after]
@@ -89,6 +89,21 @@ def window_mean(table, edges):
     return bits.mean(), corrected_mean(bits, u1_start, u1_end)
 
 
+def decision_errors(table, after, margin=DECISION_MARGIN):
+    """Decisions from `after` on whose bit disagrees with the sign of v2 held at the end of P2.
+
+    Inputs within `margin` of zero are left out, because there the comparator's own offset decides."""
+    edges = clock_edges(table)
+    edges = edges[edges - STROBE_LEAD > after]
+    edges = edges[edges + BIT_DELAY < table["time"][-1]]
+    v2 = sample(table["time"], table["v2"], edges - STROBE_LEAD)
+    bits = bits_at(table, edges)
+    judged = np.abs(v2) >= margin
+    if not judged.any():
+        raise WaveformError("no decision after the wake-up has v2 away from zero")
+    return int(np.sum((v2[judged] > 0) != (bits[judged] > 0.5)))
+
+
 def modulator_figures(table):
     edges = window(table)
     plain, corrected = window_mean(table, edges)
@@ -101,6 +116,7 @@ def modulator_figures(table):
         "shifted_mean_difference": abs(shifted - corrected),
         "supply_current_ua": (charge[1] - charge[0]) / (edges[-1] - edges[0]) * 1e6,
         "window_start_us": edges[0] * 1e6,
+        "decision_errors": decision_errors(table, reset_release(table)),
     }
 
     figures |= summing_node_errors(table, release_time(table))
@@ -115,6 +131,13 @@ def release_time(table):
     if release.size != 1:
         raise WaveformError(f"PD falls {release.size} times in the record; the deck needs exactly one release")
     return release[0]
+
+
+def reset_release(table):
+    falls = crossings(table["time"], table["rst"], 0.5 * table["rst"].max(), rising=False)
+    if falls.size != 1:
+        raise WaveformError(f"RST falls {falls.size} times in the record; the deck needs exactly one wake-up")
+    return falls[0]
 
 
 def summing_node_errors(table, release):
@@ -162,7 +185,7 @@ def wakeup_figures(table):
 
 
 BENCHES = {
-    "modulator": ("modulator.dat", ("time", "clk", "pd", "cycle_a", "bit", "v1", "charge", "vcmi",
+    "modulator": ("modulator.dat", ("time", "clk", "pd", "rst", "cycle_a", "bit", "v1", "v2", "charge", "vcmi",
                                     "sum1p", "sum1n", "sum2p", "sum2n"), modulator_figures),
     "wakeup": ("wakeup.dat", ("time", "clk", "pd", "vcmi", "out1p", "out1n", "out2p", "out2n",
                               "sum1p", "sum1n", "sum2p", "sum2n"), wakeup_figures),

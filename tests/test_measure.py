@@ -13,13 +13,14 @@ AWAKE = 300e-6
 
 
 def clock_table(stop, a_on_even=True, release=20e-6, vdd=1.8, awake=AWAKE):
-    """CLK with 2 ns edges, PD released once, and CYCLE_A high in every other fast cycle from awake on."""
+    """CLK with 2 ns edges, PD released once, CYCLE_A high in every other fast cycle and RST falling at awake."""
     time = np.arange(0.0, stop, STEP)
     phase = np.mod(time, PERIOD)
     clk = np.clip(phase / 2e-9, 0, 1) * (phase < PERIOD / 2) + np.clip(1 - (phase - PERIOD / 2) / 2e-9, 0, 1) * (phase >= PERIOD / 2)
     cycle = np.floor(time / PERIOD).astype(int)
-    cycle_a = (((cycle % 2 == 0) == a_on_even) & (time >= awake)).astype(float)
-    return {"time": time, "clk": vdd * clk, "cycle_a": vdd * cycle_a, "pd": vdd * (time < release), "cycle": cycle}
+    cycle_a = ((cycle % 2 == 0) == a_on_even).astype(float)
+    return {"time": time, "clk": vdd * clk, "cycle_a": vdd * cycle_a, "pd": vdd * (time < release),
+            "rst": vdd * (time < awake), "cycle": cycle}
 
 
 def write(path, table):
@@ -35,6 +36,7 @@ def modulator_table(bits, v1, current=25e-6, sum_offset=0.03, sum_ramp=0.0, a_on
     settled = np.mod(table["time"], PERIOD) >= 50e-9
     table["bit"] = 1.8 * np.where(settled, bits[cycle], bits[np.maximum(cycle - 1, 0)])
     table["v1"] = v1(table["time"], cycle)
+    table["v2"] = 0.02 * (2 * bits[np.minimum(cycle + 1, len(bits) - 1)] - 1)
     table["charge"] = current * table["time"] + 1e-12 * np.sin(2 * np.pi * table["time"] / PERIOD) ** 2
     table["vcmi"] = np.full_like(table["time"], 0.2)
     for stage in ("1", "2"):
@@ -185,7 +187,7 @@ def test_command_line_prints_the_figures(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("awake", [250e-6, 470e-6])
-def test_window_waits_for_the_first_cycle_a(awake):
+def test_window_waits_for_the_wake_counter(awake):
     table = clock_table(5.2e-3, awake=awake)
     table.pop("cycle")
     table["bit"] = np.zeros_like(table["time"])
@@ -194,3 +196,26 @@ def test_window_waits_for_the_first_cycle_a(awake):
     table["cycle_a"][:] = 0.0
     with pytest.raises(WaveformError, match="no cycle-A"):
         measure.window(table)
+    table["rst"][:] = 1.8
+    with pytest.raises(WaveformError, match="RST falls 0 times"):
+        measure.window(table)
+
+
+def test_decision_errors_compare_each_bit_with_v2():
+    bits = np.tile([1, 0, 1, 1], 100)
+    table = modulator_table(bits, lambda time, cycle: np.zeros_like(time))
+    cycle = np.floor(table["time"] / PERIOD).astype(int)
+    # v2 held through each cycle with the sign that leads to the next cycle's bit, 20 mV from zero
+    table["v2"] = 0.02 * (2 * bits[np.minimum(cycle + 1, len(bits) - 1)] - 1)
+    assert measure.decision_errors(table, AWAKE) == 0
+    # one wrong sign far from zero counts, one within the margin does not
+    late = table["time"] > AWAKE + 40 * PERIOD
+    first_late = int(np.argmax(late))
+    wrong = cycle == cycle[first_late] + 1
+    table["v2"][wrong] *= -1
+    assert measure.decision_errors(table, AWAKE) == 1
+    table["v2"][wrong] *= 0.1
+    assert measure.decision_errors(table, AWAKE) == 0
+    table["v2"][:] = 0.001
+    with pytest.raises(WaveformError, match="away from zero"):
+        measure.decision_errors(table, AWAKE)

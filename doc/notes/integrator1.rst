@@ -23,9 +23,10 @@ values below, which are still of the order of the 0.126% that the design review 
 +--------+----------------------------+-----------------------------------------+
 
 The same run with the select of the cycle-A cap kept high until the end of B,P1 (the reference is driven again in B,P1
-and the switch opens after S1E) shows no slot error at any corner. ks_clocks now charges both caps in B,P1, the first
-from a held copy of y[2k], and drops every reference select one gate after P1 falls, so both switches open after S1E.
-ks_integrator1 is unchanged.
+and the switch opens after S1E) shows no slot error at any corner. ks_clocks first charged both caps in B,P1, the
+first from a held copy of y[2k], which kept the caps bottom-plate sampled but not on alternate fast cycles. It now
+holds the select of the first cap from A,P1 to the end of B,P1, as the next section records. ks_integrator1 was not
+changed for either.
 
 Minimum refresh switch on the output side
 -----------------------------------------
