@@ -44,4 +44,4 @@ crossings: deps layout
 # a run that fails still leaves its log, and the generator prints its figures as missing
 build/crossings/%.log:
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@ 2>&1 || true
+	signoff sim $(CROSSINGS) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
