@@ -97,3 +97,13 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - moderate
      - The F3 row gives d = 0.54% at three sigma. The kit's simulation model holds a smaller MIM mismatch (0.47% over the square root of the area in um2): 30 fixed seeds give 0.035% at one sigma for cap A against cap B, 0.10% at three sigma. The model must use the larger figure to show the shaping.
      - ``dac_match`` over 30 seeds (``dac_pair_mismatch``, at most 0.54% at three sigma). The model's runs with shaping on and off are pending (``model``).
+   * - R4
+     - On a slower machine the first cut's modulator runs took 1799 to 2134 CPU-s and the whole CI run 237 CPU-minutes, so on two cores CI would take about 119 of its 120 minutes before the extracted integrator arrived.
+     - serious
+     - Not met. The window opens after the wake counter (4.9 ms deck), and the clock block holds its state in latches and works at the default tolerance, but the comparator does not, and reltol = 5e-4 gave numerical drift near the summing-node row. The new deck takes 1.27 times the CPU per converting cycle of the old one (see the modulator simulation time notes). Listed as ``target_modulator_cpu``.
+     - ``.ci/run`` prints the CPU time and accepted timepoints of every ngspice run and the whole run's CPU-minutes. The comparator deck prints ``default_tolerance_errors``.
+   * - R5
+     - Both DAC caps were charged in B,P1, so the specification's alternate fast cycles were not kept.
+     - minor
+     - The select of the cap that the toggle names for y[2k] rises in A,P1 and is held to the end of B,P1, and the other cap is charged in B,P1. Both reference switches open after S1E.
+     - ``clocks`` rows ``reference_lag`` (each cap alone, the held select included) and ``dac_assignment`` (which now also fails a dip of the held select). ``slot_error`` with a reference copy, as the project row ``dac_slot_error`` (at most 0.02%).
