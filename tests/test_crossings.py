@@ -68,30 +68,20 @@ def test_a_missing_file_leaves_the_run_missing(tmp_path, name):
     assert ("loop1", "hot") in [(bench, corner) for bench, corner, _, _ in missing]
 
 
-@pytest.mark.parametrize("damage", [
-    lambda text: text.replace("row,where", "row;where"),
-    lambda text: text.replace("41.2,deg", "41.2.0,deg"),
-    lambda text: text.replace(",hot,", ",cold,", 1),
-    lambda text: text + "loop1_stability,hot,61.25,deg,schematic\n",
-    lambda text: text.replace("loop1_cm_stability,hot,41.2,deg,schematic\n", ""),
-    lambda text: text[:40],
+@pytest.mark.parametrize("name, damage", [
+    ("values.csv", lambda text: text.replace("row,where", "row;where")),
+    ("values.csv", lambda text: text.replace("41.2,deg", "41.2.0,deg")),
+    ("values.csv", lambda text: text.replace(",hot,", ",cold,", 1)),
+    ("values.csv", lambda text: text + "loop1_stability,hot,61.25,deg,schematic\n"),
+    ("values.csv", lambda text: text.replace("loop1_cm_stability,hot,41.2,deg,schematic\n", "")),
+    ("values.csv", lambda text: text[:40]),
+    ("table.md", lambda text: text.replace("| Status |", "| State |")),
+    ("table.md", lambda text: text.replace("missed on the schematic", "passed")),
+    ("table.md", lambda text: text.replace("| 41.2 | 41.2 |", "| 41.2 |")),
 ])
-def test_a_garbled_values_file_is_refused(tmp_path, damage):
+def test_a_garbled_values_file_or_table_is_refused(tmp_path, name, damage):
     runs = copy_case(tmp_path)
-    path = runs / "hot" / "loop1" / "spec" / "values.csv"
-    path.write_text(damage(path.read_text()))
-    with pytest.raises(crossings.CrossingsError):
-        crossings.read_run(runs, "loop1", "hot", case_rows("loop1"))
-
-
-@pytest.mark.parametrize("damage", [
-    lambda text: text.replace("| Status |", "| State |"),
-    lambda text: text.replace("missed on the schematic", "passed"),
-    lambda text: text.replace("| 41.2 | 41.2 |", "| 41.2 |"),
-])
-def test_a_garbled_table_is_refused(tmp_path, damage):
-    runs = copy_case(tmp_path)
-    path = runs / "hot" / "loop1" / "spec" / "table.md"
+    path = runs / "hot" / "loop1" / "spec" / name
     path.write_text(damage(path.read_text()))
     with pytest.raises(crossings.CrossingsError):
         crossings.read_run(runs, "loop1", "hot", case_rows("loop1"))
