@@ -16,7 +16,7 @@ deps:
 sim: deps layout
 	signoff sim signoff/klover_sigma.toml modulator --corner tt --samples 0
 	$(PYTHON) -m klover.plot $(SIM_RUN)/modulator.dat build/modulator_tt.png \
-		--title "modulator bench, tt, schematic, +0.3 V DC"
+		--title "modulator bench, tt, extracted ks_integrator1, +0.3 V DC"
 
 test: deps
 	$(PYTHON) -m pytest -q tests
