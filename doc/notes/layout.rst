@@ -58,16 +58,16 @@ resistor bars lie side by side between two dummy bars, XRSP and XRSN symmetric a
 Results
 -------
 
-All figures come from ``signoff run signoff/ks_integrator1.toml`` on the commit that adds this note. DRC is clean
-in the kit's KLayout deck and in Magic's full rules, netgen matches the layout with circuits/ks_integrator1.sp and
-circuits/ks_ota1.sp, and the planted fault (one unit of DAC cap A typed as B in the map) is caught by LVS.
+All figures come from ``.ci/run`` on a clean clone of commit 3df0f7f, after the loads and replica were widened to
+8/20 and XDE to 4/16 (see the OTA 1 notes). DRC is clean in the kit's KLayout deck and in Magic's full rules,
+netgen matches the layout with circuits/ks_integrator1.sp and circuits/ks_ota1.sp, and the planted fault (one unit
+of DAC cap A typed as B in the map) is caught by LVS.
 
 ==================================  ==========  ==========  ==========  ============
 figure                              tt          slow        fast        limit
 ==================================  ==========  ==========  ==========  ============
-loop1.phase_margin_deg (extracted)  87.8 deg    94.4 deg    87.3 deg    at least 60
+loop1.phase_margin_deg (extracted)  85.4 deg    92.8 deg    84.7 deg    at least 60
 ks_integrator1.area_um2             32,700                              none
-ks_integrator1.wiring_fF            2,459                               none
 ==================================  ==========  ==========  ==========  ============
 
 The area is well above the architecture's 10,000 to 12,500 um2, which was written for about 8.5 pF of MIM. The cell
@@ -76,7 +76,7 @@ now holds 48 units (12 pF with the load XCL), and with the dummy ring the array 
 plate. The channels under the array span its full width, and the load and pair bands are partly empty beside their
 rows.
 
-The extracted wiring on the nets that carried estimates in the schematic is below (build/extracted/
+The extracted wiring on the nets that carried estimates in the schematic, read on the first drawing before the load row was widened, is below (build/extracted/
 ks_integrator1.spice from ``signoff extract``, all capacitors on the net summed). The p and n sides agree within 4%
 on these nets.
 

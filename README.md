@@ -1,47 +1,64 @@
 # Klover-Sigma
 
-Klover-Sigma is a hard analog macro for a wearable ECG chip on SKY130 (sky130A). It is a second-order, fully differential, switched-capacitor sigma-delta modulator that converts a ±0.6 V differential input over a 250 Hz band into a one-bit stream at 64 kHz. It is multirate: the first integrator samples the input at 32 kHz and sets the noise, while the second integrator and the comparator run at the 64 kHz clock. The fast bitstream returns to the first integrator through two half-size DAC capacitors, one charged with each bit of a slow cycle, with first-order mismatch shaping of the pair. A power-down pin stops the bias and the clocks, and a wake counter brings the loop back from a zero state with every common mode in place.
+Klover-Sigma is a hard analog macro for a wearable ECG chip on SKY130 (sky130A). It is a second-order, fully differential, switched-capacitor sigma-delta modulator that converts a ±0.6 V differential input over a 250 Hz band into a one-bit stream at 64 kHz. It is multirate: the first integrator samples the input at 32 kHz and sets the noise, while the second integrator and the comparator run at the 64 kHz clock. The fast bitstream returns to the first integrator through two half-size DAC capacitors charged on alternate fast cycles, with first-order mismatch shaping of the pair. A power-down pin stops the bias and the clocks, and a wake counter brings the loop back from a zero state with every common mode in place.
 
 ```
           INP/INN ──► [ integrator 1, 32 kHz ] ──v1──► [ integrator 2, 64 kHz ] ──v2──► [ StrongARM + SR ] ──► BIT
-      VREFP/VREFN ──►  Cs1 1 pF, Cint1 2 pF             Cs2, Cdac2, Cint2                                │
+      VREFP/VREFN ──►  Cs1 1 pF, Cint1 2.5 pF           Cs2 : Cdac2 : Cint2 = 4 : 2 : 8                  │
                        DAC caps A, B 0.5 pF ◄───── shaped A/B assignment ◄───────────────────────────────┘
-              CLK ──► [ clocks: PD synchroniser, wake counter, cycle flag, non-overlap phases, A/B toggle ] ──► switches, CYCLE_A
-               PD ──► [ bias: beta multiplier, start-up, VCMI 0.2 V, VCM divider ] ──► OTA currents
+              CLK ──► [ clocks: PD synchroniser, wake counter, cycle flags, non-overlap phases, A/B toggle ] ──► switches, CYCLE_A
+               PD ──► [ bias: beta multiplier, start-up, VCMI 0.2 V, VCM divider ] ──► OTA reference currents
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the clock block is built from sky130_fd_sc_hd cells.
+The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coefficients` for 75.8 dB of ideal SQNR on pair means at -6 dBFS. Every analog block is a hand-written SPICE subcircuit on the PDK's devices, and the clock block is built from sky130_fd_sc_hd cells. The first integrator (OTA1, its CMFB, the switches and a common-centroid array of 48 unit MIM capacitors with a ring of dummies) is drawn by `layout/ks_integrator1.py`, and every bench that holds it simulates its extracted netlist.
 
 ## Results
 
-Every figure below is from the schematics (with junction areas and estimated wire loads), simulated by `signoff run signoff/klover_sigma.toml` on a clean clone of commit 2cf17f4. No block is drawn or extracted yet, so the rows that the specification holds on the extracted layout are judged here on the schematic.
+Every figure below is from `.ci/run` on a clean clone of commit 3df0f7f with an empty HOME (`signoff run` on both configurations). The first integrator is its extracted layout (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. The margin is the distance to the limit at the worst corner.
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| bitstream mean, +0.3 V DC (`modulator`) | 0.750 | 0.750 | 0.750 | 0.73 to 0.77 |
-| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.750 | | | 0.73 to 0.77 |
-| supply current while converting (`modulator`) | 10.7 uA | | | at most 60 uA at tt |
-| power-down current, clock running (`powerdown`) | | | 0.011 uA | at most 1 uA at fast |
-| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 31 us | 359 us | at most 600 us |
-| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 29.9 uVrms | 26.8 uVrms | 34.2 uVrms | at most 40 uVrms |
-| OTA1 DC gain in integration-phase feedback (`loop1`) | 89.4 dB | 88.7 dB | | at least 60 dB at slow |
-| OTA1 loop phase margin (`loop1`) | 83.5 deg | 98.8 deg | 81.5 deg | at least 60 deg |
-| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.5 deg | 84.4 deg | at least 45 deg |
-| OTA2 loop phase margin (`loop2`) | 86.3 deg | 97.1 deg | 85.2 deg | at least 60 deg |
-| integrator 2 CMFB phase margin (`loop2`) | 84.5 deg | 86.1 deg | 83.7 deg | at least 45 deg |
-| bias start-up, PD release or supply ramp (`bias`) | 9.3 us | 11.3 us | 8.9 us | at most 100 us |
-| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.54 mV | | | at most 3 mV |
-| SNDR at -6 dBFS (model) | not built | | | at least 72 dB |
+| figure (bench) | tt | slow | fast | limit | margin |
+|---|---|---|---|---|---|
+| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 |
+| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | |
+| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 |
+| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43 uA |
+| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.99 uA |
+| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us |
+| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms |
+| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB |
+| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB |
+| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg |
+| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg |
+| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg |
+| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg |
+| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 89 us |
+| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.23 uA | at least 0.5 uA | 0.73 uA |
+| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.45% |
+| DAC slot error (`slot_error`) | 0.00002% | 0.0001% | 0.00006% | at most 0.02% | |
+| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV |
+| SNDR at -6 dBFS (model) | not built | | | at least 72 dB | |
 
-The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 18.1 and 11.8 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient.
+The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
+
+The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 12.1 and 13.0 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain and is replaced by the real-number model once it is built.
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
-The plot was written by `python3 -m klover.plot` (the last step of `make sim`) from the tt record of the same run: 48 fast cycles from the start of the averaging window.
+The plot was written by `python3 -m klover.plot` from the tt record of the same run: 48 fast cycles from the start of the averaging window.
+
+## Layout
+
+![ks_integrator1](doc/ks_integrator1_layout.png)
+
+ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which the capacitor array with its dummy ring takes about 13,150 um2. The other blocks are not drawn; the whole macro is not yet placed, so no macro area is given. `doc/notes/layout.rst` describes the floorplan and the matching.
+
+## Simulation time
+
+The CI run above took 20 minutes of wall time and 116 CPU-minutes of ngspice on 8 cores. Its six modulator runs took 850 to 1069 CPU-s each and its three wake-up runs 279 to 300 CPU-s. Run side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. On a two-core machine three times slower the whole run would exceed CI's 120 minutes. `doc/notes/modulator_cpu.rst` records the three attempts, and the row stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the drawn ks_integrator1, and the planted faults that need those parts. `.ci/run` prints the list and the CPU time of every ngspice run. The run of 2cf17f4 took 17 minutes of wall time and 105 CPU-minutes on 8 cores, and the run of e4d1ec8 13.5 minutes and 78 CPU-minutes with the same figures. The six transistor-level modulator runs took 14 to 15 and 10.4 to 11.8 CPU-minutes each in those two runs.
+`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the planted faults that need those parts, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
 
 ## Pins
 
@@ -61,9 +78,11 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
 
     make sim          # the whole modulator at tt: prints its figures and writes build/modulator_tt.png
     make check        # unit tests, then signoff run on each configuration in signoff/
+    make layout       # draws ks_integrator1 into build/layout/ks_integrator1.gds
+    make picture      # the layout plot doc/ks_integrator1_layout.png
     make crossings    # the shortest bench of each block at the corner crossings, written to doc/crossings.rst
 
-Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
+Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
 ## Layout of the repository
 
@@ -72,7 +91,8 @@ Each of these targets installs the Python packages that it needs (`requirements.
 | circuits/ | one subcircuit a file: ks_bias, ks_ota1, ks_integrator1, ks_ota2, ks_integrator2, ks_comparator, ks_clocks and the top level ks_modulator |
 | benches/ | ngspice decks run by signoff at each corner |
 | klover/ | measurement code (bit means, wake-up strobes, noise terms) and the coefficient script |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| layout/ | the klayout.db script that draws ks_integrator1, and its plot script |
+| signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
 | tests/ | unit tests, planted faults and test cases |
 | doc/ | design review table, design notes and the generated corner-crossing table |
