@@ -105,10 +105,11 @@ def decision_errors(table, after, margin=DECISION_MARGIN):
 
 
 def modulator_figures(table):
-    edges = window(table)
+    awake = reset_release(table)
+    edges = window(table, awake)
     plain, corrected = window_mean(table, edges)
     # the same window one slow cycle later must agree once corrected
-    _, shifted = window_mean(table, window(table, settle=SETTLE_CYCLES + 2))
+    _, shifted = window_mean(table, window(table, awake, settle=SETTLE_CYCLES + 2))
     charge = sample(table["time"], table["charge"], [edges[0], edges[-1]])
     figures = {
         "bit_mean": plain,
@@ -116,7 +117,7 @@ def modulator_figures(table):
         "shifted_mean_difference": abs(shifted - corrected),
         "supply_current_ua": (charge[1] - charge[0]) / (edges[-1] - edges[0]) * 1e6,
         "window_start_us": edges[0] * 1e6,
-        "decision_errors": decision_errors(table, reset_release(table)),
+        "decision_errors": decision_errors(table, awake),
     }
 
     figures |= summing_node_errors(table, release_time(table))

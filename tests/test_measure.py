@@ -205,8 +205,7 @@ def test_decision_errors_compare_each_bit_with_v2():
     bits = np.tile([1, 0, 1, 1], 100)
     table = modulator_table(bits, lambda time, cycle: np.zeros_like(time))
     cycle = np.floor(table["time"] / PERIOD).astype(int)
-    # v2 held through each cycle with the sign that leads to the next cycle's bit, 20 mV from zero
-    table["v2"] = 0.02 * (2 * bits[np.minimum(cycle + 1, len(bits) - 1)] - 1)
+    # modulator_table holds v2 through each cycle with the sign that leads to the next cycle's bit, 20 mV from zero
     assert measure.decision_errors(table, AWAKE) == 0
     # one wrong sign far from zero counts, one within the margin does not
     late = table["time"] > AWAKE + 40 * PERIOD
