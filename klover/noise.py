@@ -1,7 +1,7 @@
 """In-band input-referred noise of the first integrator, from .noise and computed kT/C.
 
 python3 -m klover.noise   (a signoff command bench: reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
-                           SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD)
+                           SIGNOFF_DIR and SIGNOFF_TEMP; the deck is benches/noise.sp)
 
 ngspice has no periodic noise analysis, so the figure is an estimate in three terms:
 switch kT/C over both phases of Cs1 and the DAC caps (8 kT / Cs1 per slow sample), the
@@ -15,13 +15,12 @@ netlist's unit counts give, power-summed with this noise estimate.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from klover import print_figures
+from klover import deck, print_figures
 from klover.coefficients import run_level
 
 BOLTZMANN = 1.380649e-23
@@ -147,88 +146,13 @@ def sndr_budget(sqnr_db, thermal_vrms, level_dbfs=-6.0):
     return 20 * np.log10(signal / np.hypot(quantisation, thermal_vrms))
 
 
-FIXTURE = """
-* integration phase held, loop closed through Cint1; inductors set the operating point only
-vdd vdd 0 {vdd}
-vpd pd 0 0
-vrefp refp_source 0 1.2
-rrefp refp_source vrefp 100
-crefp vrefp 0 100p
-vrefn refn_source 0 0.6
-rrefn refn_source vrefn 100
-crefn vrefn 0 100p
-vinp inp 0 0.9
-vinn inn 0 0.9
-vlow low 0 0
-vhigh high 0 {vdd}
-
-.subckt noise_copy vdd pd vrefp vrefn inp inn low high outp outn vcm vcmi
-xbias vdd 0 pd vrefp vrefn vcm vcmi ib1 ib2 ks_bias
-xdut vdd 0 inp inn vrefp vrefn vcm vcmi ib1 outp outn low high low high low high
-+ low high low high low high low high low high high low low high ks_integrator1
-xib2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ks_integrator2 samples only in P1, so in this phase its switches are open and only their wiring loads the outputs
-cwp outp 0 24f
-cwn outn 0 24f
-.ends
-
-* copy n: closed loop for .noise
-xn vdd pd vrefp vrefn inp inn low high outpn outnn vcmn vcmin noise_copy
-lnsp xn.xdut.sump vcmin 1e12
-lnsn xn.xdut.sumn vcmin 1e12
-lnop outpn vcmn 1e12
-lnon outnn vcmn 1e12
-lnc xn.xdut.cmc xn.xdut.cmref 1e12
-vnoise probe 0 dc 0 ac 1
-rprobe probe 0 1 noisy=0
-
-* copy y: summing nodes driven, outputs held, for the summing-node capacitance
-xy vdd pd vrefp vrefn inp inn low high outpy outny vcmy vcmiy noise_copy
-vysp xy.xdut.sump vcmiy dc 0 ac 0.5
-vysn xy.xdut.sumn vcmiy dc 0 ac 0.5 180
-vyop outpy vcmy dc 0
-vyon outny vcmy dc 0
-lyc xy.xdut.cmc xy.xdut.cmref 1e12
-
-* unit capacitors at this corner
-vunit unit_top 0 dc 0 ac 1
-xcsunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 w={cs_w} l={cs_l}
-vint int_top 0 dc 0 ac 1
-xciunit int_top 0 sky130_fd_pr__cap_mim_m3_1 w={ci_w} l={ci_l}
-
-.control
-set num_threads=1
-ac lin 1 1k 1k
-let omega = 2 * pi * 1k
-let summing_f = imag(i(vysn) - i(vysp)) / omega
-let cs_unit_f = imag(-i(vunit)) / omega
-let ci_unit_f = imag(-i(vint)) / omega
-print summing_f cs_unit_f ci_unit_f
-noise v(outpn, outnn) vnoise dec 40 1 1g
-setplot noise1
-wrdata {spectrum} onoise_spectrum
-rusage time
-.endc
-.end
-"""
-
-
-def build_deck(header, netlist, spectrum, vdd):
+def build_deck(header, netlist):
+    """benches/noise.sp for this corner, with the unit sizes of Cs1 and Cint1 read from the netlist."""
     text = Path(netlist).read_text()
     cs_count, cs_unit = unit_count(text, "ks_integrator1", "topp", "lsp")
     ci_count, ci_unit = unit_count(text, "ks_integrator1", "sump", "outp")
-    body = FIXTURE.replace("{vdd}", str(vdd)).replace("{spectrum}", str(spectrum))
-    body = body.replace("{cs_w}", str(cs_unit[0])).replace("{cs_l}", str(cs_unit[1]))
-    body = body.replace("{ci_w}", str(ci_unit[0])).replace("{ci_l}", str(ci_unit[1]))
-    deck = f"ks_integrator1 noise in the integration phase\n.include {header}\n.include {netlist}\n{body}"
-    return deck, cs_count, ci_count
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
-    if len(found) != 1:
-        raise NoiseError(f"ngspice printed {name} {len(found)} times")
-    return float(found[0])
+    units = {"cs_w": cs_unit[0], "cs_l": cs_unit[1], "ci_w": ci_unit[0], "ci_l": ci_unit[1]}
+    return deck.fill("noise.sp", header, netlist, units), cs_count, ci_count
 
 
 def read_spectrum(path):
@@ -242,9 +166,12 @@ def read_spectrum(path):
 
 
 def figures(log, spectrum_path, cs_count, ci_count, temperature_c):
-    summing = abs(printed(log, "summing_f"))
-    cs1 = cs_count * abs(printed(log, "cs_unit_f"))
-    cint1 = ci_count * abs(printed(log, "ci_unit_f"))
+    try:
+        summing = abs(deck.printed(log, "summing_f"))
+        cs1 = cs_count * abs(deck.printed(log, "cs_unit_f"))
+        cint1 = ci_count * abs(deck.printed(log, "ci_unit_f"))
+    except deck.DeckError as error:
+        raise NoiseError(str(error)) from None
     if not 0 < cint1 < summing:
         raise NoiseError(f"the summing-node capacitance {summing:.3g} F is not above Cint1 {cint1:.3g} F")
     beta = cint1 / summing
@@ -264,28 +191,22 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"noise: the signoff environment is incomplete ({error})", file=sys.stderr)
         return 2
     spectrum = folder / "noise_spectrum.dat"
     try:
-        deck, cs_count, ci_count = build_deck(header, netlist, spectrum, vdd)
-        (folder / "noise.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        log = run.stdout + run.stderr
-        (folder / "noise.log").write_text(log)
+        text, cs_count, ci_count = build_deck(header, netlist)
+        log = deck.run(text, folder, "noise")
         print(log)
-        if run.returncode or re.search(r"(?im)^error", log):
-            raise NoiseError("ngspice failed; see noise.log")
         values = figures(log, spectrum, cs_count, ci_count, temperature_c)
 
-        # the estimate of SNDR that the model will replace
+        # the estimate of SNDR that the model replaces
         gain = loop_gain(Path(netlist).read_text())
         sqnr = run_level(gain, -6)["pair_db"]
         values |= {"loop_gain": gain, "ideal_sqnr_db": sqnr,
                    "sndr_budget_db": sndr_budget(sqnr, values["input_noise_uvrms"] * 1e-6)}
-    except (NoiseError, subprocess.TimeoutExpired) as error:
+    except (NoiseError, deck.DeckError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print_figures(values)
