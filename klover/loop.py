@@ -1,5 +1,7 @@
 import numpy as np
 
+from klover.spectrum import signal_to_noise_db  # noqa: F401  (kept here for klover.coefficients)
+
 FAST_RATE = 64000.0
 SLOW_RATE = FAST_RATE / 2
 BAND = (1.0, 250.0)
@@ -42,31 +44,3 @@ def pair_means(bits, first_is_a=True):
 
 def sine(level_dbfs, frequency, count, rate=SLOW_RATE):
     return 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * frequency * np.arange(count) / rate)
-
-
-def signal_to_noise_db(sequence, rate, frequency, band=BAND, spread=4):
-    """In-band signal to noise-and-distortion ratio of a coherently sampled tone.
-
-    A 4-term Blackman-Harris window keeps the shaped out-of-band noise from
-    leaking into the band; the tone takes its bin and `spread` bins each side."""
-    sequence = np.asarray(sequence, dtype=float)
-    count = len(sequence)
-    if count < 64 or not np.all(np.isfinite(sequence)):
-        raise ValueError("the sequence is too short or holds non-finite values")
-    n = np.arange(count)
-    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / count)
-              + 0.14128 * np.cos(4 * np.pi * n / count) - 0.01168 * np.cos(6 * np.pi * n / count))
-    power = np.abs(np.fft.rfft((sequence - sequence.mean()) * window)) ** 2
-    width = rate / count
-    tone = int(round(frequency / width))
-    if abs(tone * width - frequency) > 1e-6 * rate:
-        raise ValueError(f"{frequency} Hz is not on a bin of a {count}-point record at {rate} Hz")
-    bins = np.arange(len(power))
-    in_band = (bins * width >= band[0]) & (bins * width <= band[1])
-    near_tone = np.abs(bins - tone) <= spread
-    # the bins next to DC hold the window's image of the removed mean
-    near_dc = bins <= spread
-    signal = power[near_tone].sum()
-    noise_bins = in_band & ~near_tone & ~near_dc
-    noise = power[noise_bins].mean() * in_band.sum()
-    return 10 * np.log10(signal / noise)
