@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients crossings layout picture
+.PHONY: deps sim check test signoff coefficients crossings layout picture model-runs
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,6 +34,10 @@ check: test signoff
 
 coefficients: deps
 	$(PYTHON) -m klover.coefficients
+
+# long model runs outside CI; writes doc/model_runs.rst and its two plots even when the sum check fails
+model-runs: deps
+	$(PYTHON) -m klover.model_runs tests/cases/model_typical.json build/model_runs doc
 
 crossings: deps layout
 	rm -rf build/crossings
