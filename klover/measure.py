@@ -26,8 +26,10 @@ FINAL_STROBES = 16
 
 
 def clock_edges(table):
+    """Rising CLK edges that leave room to read the bit after them."""
     clock = table["clk"]
-    return crossings(table["time"], clock, 0.5 * clock.max())
+    edges = crossings(table["time"], clock, 0.5 * clock.max())
+    return edges[edges + BIT_DELAY <= table["time"][-1]]
 
 
 def cycle_a_edges(table, edges):

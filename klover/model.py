@@ -45,6 +45,8 @@ PARAMETERS = {
     "cp2": (0.0, "pF, summing-node parasitic of integrator 2"),
     "dac_mismatch": (0.0, "relative, A = Cdac (1 + d/2), B = Cdac (1 - d/2)"),
     "shaping": (1, "1 for the A/B toggle, 0 for y[2k] always on cap A"),
+    "shaping_cap_mask": (6, "bit 2T + p0 set where y[2k] goes to cap B (T = 1: toggle names B, p = 1: a +1)"),
+    "shaping_next_mask": (150, "bit 4T + 2p0 + p1 set where the toggle names cap B after the pair"),
     "ktc_sigma": (0.0, "V per slow sample, input-referred"),
     "ota1_sampled_sigma": (0.0, "V per slow sample, input-referred"),
     "ota1_density": (0.0, "V/sqrt(Hz), input-referred white part of the in-band noise"),
@@ -60,7 +62,7 @@ PARAMETERS = {
     "int2_sigma": (0.0, "V per fast sample, referred to the input of integrator 2"),
     "comparator_offset": (0.0, "V at v2"),
 }
-INTEGERS = {"mr", "oversampling_ratio", "wake_cycles", "shaping"}
+INTEGERS = {"mr", "oversampling_ratio", "wake_cycles", "shaping", "shaping_cap_mask", "shaping_next_mask"}
 PYTHON_ONLY = {"oversampling_ratio"}
 
 

@@ -198,7 +198,6 @@ def main():
     try:
         text, cs_count, ci_count = build_deck(header, netlist)
         log = deck.run(text, folder, "noise")
-        print(log)
         values = figures(log, spectrum, cs_count, ci_count, temperature_c)
 
         # the estimate of SNDR that the model replaces

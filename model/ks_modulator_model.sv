@@ -20,6 +20,10 @@ module ks_modulator_model #(
   // DAC pair A/B
   parameter real DAC_MISMATCH = 0.0,
   parameter integer SHAPING = 1,
+  // shaping rule as ks_clocks wires it: cap mask bit 2T + p0 puts y[2k] on cap B, next mask bit
+  // 4T + 2p0 + p1 is the toggle after the pair (T = 1 names cap B, p = 1 for a +1)
+  parameter integer SHAPING_CAP_MASK = 6,
+  parameter integer SHAPING_NEXT_MASK = 150,
 
   // integrator 1 noise, input-referred
   parameter real KTC_SIGMA = 0.0,
@@ -181,7 +185,7 @@ module ks_modulator_model #(
       decisions[slot] = (u2 - COMPARATOR_OFFSET / VREF >= 0.0) ? 1 : -1;
       BIT <= #(BIT_DELAY) (decisions[slot] > 0);
       if (MR == 2 && slot == 0)
-        first_on_a = (SHAPING == 0) || ((decisions[0] > 0) == toggle_b);
+        first_on_a = (SHAPING == 0) || !SHAPING_CAP_MASK[2 * toggle_b + (decisions[0] > 0)];
       v1_sample = u1;
       if (INT2_SIGMA > 0.0)
         v1_sample = v1_sample + INT2_SIGMA / VREF * $dist_normal(int2_seed, 0, GAUSS_STEPS) / GAUSS_STEPS;
@@ -208,9 +212,7 @@ module ks_modulator_model #(
         if (MR == 2) begin
           if (first_on_a) dac = (CAP_A * decisions[0] + CAP_B * decisions[1]) / CS1;
           else dac = (CAP_A * decisions[1] + CAP_B * decisions[0]) / CS1;
-          // the toggle names the cap that took the +1 of an unequal pair
-          if (decisions[0] != decisions[1])
-            toggle_b = (decisions[0] > 0) != first_on_a;
+          toggle_b = SHAPING_NEXT_MASK[4 * toggle_b + 2 * (decisions[0] > 0) + (decisions[1] > 0)];
         end
         else begin
           dac = 0.0;
