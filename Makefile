@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients crossings layout picture
+.PHONY: deps sim check test signoff coefficients crossings layout picture logic flow
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,6 +34,13 @@ check: test signoff
 
 coefficients: deps
 	$(PYTHON) -m klover.coefficients
+
+logic: deps
+	$(PYTHON) -m klover.logic build/logic
+
+# the flow and its reports go to build/flow, rebuilt from scratch
+flow: deps
+	$(PYTHON) -m klover.flow build
 
 crossings: deps layout
 	rm -rf build/crossings

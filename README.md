@@ -52,13 +52,17 @@ The plot was written by `python3 -m klover.plot` from the tt record of the same 
 
 ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which the capacitor array with its dummy ring takes about 13,150 um2. The other blocks are not drawn; the whole macro is not yet placed, so no macro area is given. `doc/notes/layout.rst` describes the floorplan and the matching.
 
+## Decimator
+
+ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the pair means with a sinc3 by 128, giving 22-bit words at 500 Hz with VALID raised 385 fast cycles after the first pair that ends after its 40-cycle wake wait. Its self-checking Icarus bench (`logic`) runs around an ideal stand-in for the modulator model and finds every word equal to the exact sinc3 of its own pair means, 80.9 dB of SNDR on DATA against 75.9 dB on the pair means at -6 dBFS. The stock OpenROAD flow (`flow`) routes it on sky130hd with no DRC or antenna violation, and with 0.18 ns of hold slack at fast and 0.22 ns at slow under the 5% derate. `rtl/README.md` gives its ports, timing and results.
+
 ## Simulation time
 
 The CI run above took 20 minutes of wall time and 116 CPU-minutes of ngspice on 8 cores. Its six modulator runs took 850 to 1069 CPU-s each and its three wake-up runs 279 to 300 CPU-s. Run side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. On a two-core machine three times slower the whole run would exceed CI's 120 minutes. `doc/notes/modulator_cpu.rst` records the three attempts, and the row stands in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the sinc3 decimator with its logic bench and OpenROAD flow, the planted faults that need those parts, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
+`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the circuit fault that needs the model, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
 
 ## Pins
 
@@ -81,8 +85,10 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
     make layout       # draws ks_integrator1 into build/layout/ks_integrator1.gds
     make picture      # the layout plot doc/ks_integrator1_layout.png
     make crossings    # the shortest bench of each block at the corner crossings, written to doc/crossings.rst
+    make logic        # the decimator's self-checking Icarus bench, in build/logic
+    make flow         # the decimator through the stock OpenROAD flow on sky130hd, in build/flow
 
-Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
+Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
 ## Layout of the repository
 
@@ -94,5 +100,8 @@ Each of these targets installs the Python packages that it needs (`requirements.
 | layout/ | the klayout.db script that draws ks_integrator1, and its plot script |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
+| rtl/ | the sinc3 decimator ks_decimator and its description |
+| tb/ | the decimator's testbench and the ideal stand-in for the modulator model |
+| flow/ | the decimator's OpenROAD flow configuration, its constraints and the timing report script |
 | tests/ | unit tests, planted faults and test cases |
 | doc/ | design review table, design notes and the generated corner-crossing table |
