@@ -95,4 +95,4 @@ flow/run.sh runs the PDK's stock OpenROAD-flow-scripts on sky130hd with flow/con
 | worst setup slack | 7762.48 ns | 7762.69 ns |
 | worst hold slack | 0.216 ns | 0.178 ns |
 
-The worst hold figure is the removal check of the registers that the synchroniser releases. Synthesis gives 1419 cells and the placed design covers 14,408 um2 at 45% utilisation, large because synthesis runs without ABC. With NUM_CORES = 2 the flow took 2.7 to 3.2 minutes of wall time and 4.0 to 4.8 CPU-minutes in three runs, all with the same figures.
+The two Liberty views are the kit's nearest to the project's slow corner (-20 C, 1.62 V) and fast corner (85 C, 1.98 V), each on the far side of it. The worst hold figure is the removal check of the registers that the synchroniser releases. Synthesis gives 1419 cells and the placed design covers 14,408 um2 at 45% utilisation, large because synthesis runs without ABC. With NUM_CORES = 2 the flow and its two reports took 2.7 to 3.2 minutes of wall time and 4.2 to 5.0 CPU-minutes in three runs, which gave equal figures.
