@@ -16,7 +16,7 @@ from klover.loop import signal_to_noise_db
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["tb/ks_decimator_tb.sv", "rtl/ks_decimator.sv"]
-MODEL = "tb/ks_modulator_standin.sv"
+MODEL = "model/ks_modulator_model.sv"
 CASES = "tests/cases/logic_cases.txt"
 TIME_LIMIT = 600
 

@@ -54,7 +54,7 @@ ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which
 
 ## Decimator
 
-ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the pair means with a sinc3 by 128, giving 22-bit words at 500 Hz with VALID raised 385 fast cycles after the first pair that ends after its 40-cycle wake wait. Its self-checking Icarus bench (`logic`) runs around an ideal stand-in for the modulator model and finds every word equal to the exact sinc3 of its own pair means, 80.9 dB of SNDR on DATA against 75.9 dB on the pair means at -6 dBFS. The stock OpenROAD flow (`flow`) routes it on sky130hd with no DRC or antenna violation, and with 0.18 ns of hold slack at fast and 0.22 ns at slow under the 5% derate. `rtl/README.md` gives its ports, timing and results.
+ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the pair means with a sinc3 by 128, giving 22-bit words at 500 Hz with VALID raised 385 fast cycles after the first pair that ends after its 40-cycle wake wait. Its self-checking Icarus bench (`logic`) runs around the real-number model with its ideal default parameters and finds every word equal to the exact sinc3 of its own pair means, 81.5 dB of SNDR on DATA against 75.9 dB on the pair means at -6 dBFS. The stock OpenROAD flow (`flow`) routes it on sky130hd with no DRC or antenna violation, and with 0.18 ns of hold slack at fast and 0.22 ns at slow under the 5% derate. `rtl/README.md` gives its ports, timing and results.
 
 ## Simulation time
 
@@ -101,7 +101,7 @@ Each of these targets installs the Python packages that it needs (`requirements.
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
 | rtl/ | the sinc3 decimator ks_decimator and its description |
-| tb/ | the decimator's testbench and the ideal stand-in for the modulator model |
+| tb/ | the decimator's testbench |
 | flow/ | the decimator's OpenROAD flow configuration, its constraints and the timing report script |
 | tests/ | unit tests, planted faults and test cases |
 | doc/ | design review table, design notes and the generated corner-crossing table |

@@ -48,7 +48,7 @@ The word registered on edge e is the sinc3 of the 191 pairs whose cycle-A bits l
 
 ## Logic bench
 
-`make logic` (or `python3 -m klover.logic [folder]`) compiles tb/ks_decimator_tb.sv with Icarus, runs the cases of tests/cases/logic_cases.txt and compares every word with the exact sinc3 of its own pair means, computed in Python from the recorded bits and CYCLE_A. The bench runs around tb/ks_modulator_standin.sv, an ideal loop (a1 = 0.4, a2 = 0.5, b2 = 0.25) with the model's ports, PD synchroniser and 16-cycle wake, because the real-number model is not yet part of the project. `--model FILE` runs the bench around another file that holds module ks_modulator_model.
+`make logic` (or `python3 -m klover.logic [folder]`) compiles tb/ks_decimator_tb.sv with Icarus, runs the cases of tests/cases/logic_cases.txt and compares every word with the exact sinc3 of its own pair means, computed in Python from the recorded bits and CYCLE_A. The bench runs around model/ks_modulator_model.sv with its default parameters, which give the ideal loop (a1 = 0.4, a2 = 0.5, b2 = 0.25) with no noise or circuit effect. `--model FILE` runs it around another file that holds module ks_modulator_model.
 
 | case | source | checked |
 |---|---|---|
@@ -67,11 +67,11 @@ Any sinc3-weighted mean of the pair means differs from the input by the weighted
 | failures | 0 |
 | reset_unknowns | 0 |
 | words compared with the exact sinc3 | 1066, all equal |
-| SNDR of DATA, 1 to 250 Hz | 80.9 dB |
-| SNDR of the exact sinc3 of the same pair means | 80.9 dB |
+| SNDR of DATA, 1 to 250 Hz | 81.5 dB |
+| SNDR of the exact sinc3 of the same pair means | 81.5 dB |
 | SNDR of the pair means at 32 kHz, 1 to 250 Hz | 75.9 dB |
 
-DATA scores about 5 dB above the pair means because the sinc3 droop removes part of the shaped noise near 250 Hz, so DATA is judged against the ideal filter of the same bits. The run takes about 5 s. The planted fault tests/faults/pairs_on_wrong_cycle_a_level.patch pairs each cycle-B bit with the next cycle-A bit, and the bench then reports 3190 failures.
+DATA scores about 5.6 dB above the pair means because the sinc3 droop removes part of the shaped noise near 250 Hz, so DATA is judged against the ideal filter of the same bits. The run takes about 5 s. The planted fault tests/faults/pairs_on_wrong_cycle_a_level.patch pairs each cycle-B bit with the next cycle-A bit, and the bench then reports 3189 failures.
 
 ## Flow
 
