@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients crossings layout picture model-runs logic flow
+.PHONY: deps sim check test signoff coefficients crossings layout picture model-parameters model-runs logic flow
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,9 +35,17 @@ check: test signoff
 coefficients: deps
 	$(PYTHON) -m klover.coefficients
 
-# long model runs outside CI; writes doc/model_runs.rst and its two plots even when the sum check fails
+# parameter sets of the model bench at tt and fast, copied into doc/ for the long runs
+model-parameters: deps layout
+	signoff sim signoff/klover_sigma.toml model --corner tt,fast --samples 0 --out build/model_parameters
+	cp build/model_parameters/spec/model/tt/parameters.json doc/model_parameters_tt.json
+	cp build/model_parameters/spec/model/fast/parameters.json doc/model_parameters_fast.json
+
+# long model runs outside CI, on the fast corner's extracted set; writes doc/model_runs.rst and its two
+# plots even when the sum check fails
+MODEL_PARAMETERS ?= doc/model_parameters_fast.json
 model-runs: deps
-	$(PYTHON) -m klover.model_runs tests/cases/model_typical.json build/model_runs doc
+	$(PYTHON) -m klover.model_runs $(MODEL_PARAMETERS) build/model_runs doc
 
 logic: deps
 	$(PYTHON) -m klover.logic build/logic

@@ -101,7 +101,7 @@ def plan(typical, seeds, folder):
 
 
 def sum_check(figures):
-    """Added noise of each non-ideality alone, power-summed onto the ideal loop, against the typical set."""
+    """Added noise of each non-ideality alone, power-summed onto the ideal loop, against the parameter set."""
     ideal = 10 ** (-figures["ideal"] / 10)
     rows = []
     for group, _ in GROUPS:
@@ -135,7 +135,7 @@ def write_plots(long_means, levels, doc):
     axis.axvspan(*spectrum.BAND, color="0.9", zorder=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("pair means (dBFS, Blackman-Harris)")
-    axis.set_title(f"model, typical set, {LEVEL_DBFS:g} dBFS at {TONE_HZ:g} Hz, {count} pair means")
+    axis.set_title(f"model, parameter set, {LEVEL_DBFS:g} dBFS at {TONE_HZ:g} Hz, {count} pair means")
     axis.set_xlim(1, spectrum.SLOW_RATE / 2)
     axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -177,18 +177,18 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         "",
         table(("run", f"SNDR at {LEVEL_DBFS:g} dBFS"), [
             ("ideal loop (defaults)", f"{figures['ideal']:.1f} dB"),
-            ("typical set", f"{figures['typical']:.1f} dB"),
-            (f"typical set, one record of {LONG_CYCLES} fast cycles", f"{long_figure:.1f} dB"),
+            ("parameter set", f"{figures['typical']:.1f} dB"),
+            (f"parameter set, one record of {LONG_CYCLES} fast cycles", f"{long_figure:.1f} dB"),
         ]),
         "",
         "DAC mismatch and shaping",
         "------------------------",
         "",
         f"The A-B pair is set at three sigma of the kit's MIM mismatch (d = {THREE_SIGMA_MISMATCH:.2%}) in both "
-        "signs. The first columns keep every other value of the typical set, the last two change only d on the "
+        "signs. The first columns keep every other value of the parameter set, the last two change only d on the "
         "ideal loop.",
         "",
-        table(("d", "typical, shaping on", "typical, shaping off", "ideal loop, on", "ideal loop, off"), [
+        table(("d", "set, shaping on", "set, shaping off", "ideal loop, on", "ideal loop, off"), [
             (f"{sign}{THREE_SIGMA_MISMATCH:.2%}",
              *(f"{figures[f'{base} d{sign} shaping{shaping}']:.1f} dB" for base in ("typical", "ideal")
                for shaping in (1, 0)))
@@ -197,7 +197,7 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         "Each non-ideality alone",
         "-----------------------",
         "",
-        "Each row runs the ideal loop with one group of values from the typical set. The loss is the drop from "
+        "Each row runs the ideal loop with one group of values from the parameter set. The loss is the drop from "
         "the ideal loop, and the added noise is the noise power that the group adds, relative to the signal. "
         "The added noise of every row, summed onto the ideal loop's own, predicts the figure of the whole set.",
         "",
@@ -206,7 +206,7 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
              f"{10 * math.log10(added):.1f} dB" if added > 0 else "none measurable")
             for group, alone, loss, added in rows]),
         "",
-        f"The power sum predicts {predicted:.2f} dB and the typical set gives {measured:.2f} dB, a difference of "
+        f"The power sum predicts {predicted:.2f} dB and the parameter set gives {measured:.2f} dB, a difference of "
         f"{abs(predicted - measured):.2f} dB against the {SUM_TOLERANCE_DB} dB allowed. The check "
         + ("held." if held else "FAILED: the non-idealities do not add as independent noise at this set."),
         "",
@@ -215,7 +215,7 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         "",
         f"Power means of {LEVEL_RECORDS} records at each level.",
         "",
-        table(("level", "ideal loop", "typical set"), [
+        table(("level", "ideal loop", "parameter set"), [
             (f"{level} dBFS", f"{figures[f'level ideal {level}']:.1f} dB", f"{figures[f'level typical {level}']:.1f} dB")
             for level in LEVELS]),
         "",
@@ -224,7 +224,7 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         "Spectrum",
         "--------",
         "",
-        f"Pair means of one record of {LONG_CYCLES} fast cycles with the typical set, Blackman-Harris window.",
+        f"Pair means of one record of {LONG_CYCLES} fast cycles with the parameter set, Blackman-Harris window.",
         "",
         ".. image:: model_spectrum.png",
         "",
@@ -234,7 +234,7 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         f"A record of {spectrum.SNDR_FAST_CYCLES} fast cycles took {seconds_mean:.1f} s of wall time on average "
         f"({min(seconds):.1f} to {max(seconds):.1f} s over {len(seconds)} records, two at a time). vvp counted "
         f"{counts['time steps']} time steps, {counts['thread schedule events']} thread schedule events and "
-        f"{counts['assign events']} assign events for one such record with the typical set.",
+        f"{counts['assign events']} assign events for one such record with the parameter set.",
         "",
     ]
     return "\n".join(lines), held, predicted, measured
@@ -266,7 +266,7 @@ def main(argv=None):
         counts = event_counts(typical, build / "events", seeds[0])
         text, held, predicted, measured = report(args.parameters, figures, seeds, seconds, counts, long_figure)
         levels = {name: [figures[f"level {key} {level}"] for level in LEVELS]
-                  for name, key in (("ideal loop", "ideal"), ("typical set", "typical"))}
+                  for name, key in (("ideal loop", "ideal"), ("parameter set", "typical"))}
         write_plots(long_means, levels, doc)
         (doc / "model_runs.rst").write_text(text)
     except (model.ModelError, spectrum.SpectrumError, RunsError, OSError, ValueError, KeyError) as error:
