@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit design, and the findings below were fixed in the architecture. Later findings from simulation and from a second reading of the plan are added at the end with the same columns. A row whose test is not built yet names its entry in ``signoff/pending``.
+The plan was reviewed before circuit design, and the findings below were fixed in the architecture. Later findings from simulation and from a second reading of the plan are added at the end with the same columns. A row whose figure is not met names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - Mismatch of the two half-size DAC caps adds a white error. With the kit's MIM matching figure (2.8% over the square root of the area in um2) the A-B difference of the differential pair is d = 0.54% at three sigma, and the ideal loop then falls to about 61 dB without shaping.
      - serious
      - First-order two-element shaping: a toggle in ``ks_clocks`` gives the +1 of each unequal pair to the cap that did not take the last one.
-     - ``clocks`` prints ``assignment_errors`` for a fixed bit pattern. ``dac_match`` prints the simulated spread of cap A against cap B (30 fixed seeds, ``dac_pair_mismatch``). The model's shaping-on and shaping-off runs at ±3 sigma are pending (``model``).
+     - ``clocks`` prints ``assignment_errors`` for a fixed bit pattern. ``dac_match`` prints the simulated spread of cap A against cap B (30 fixed seeds, ``dac_pair_mismatch``). ``make model-runs`` gives SNDR with shaping on and off at ±3 sigma (``doc/model_runs.rst``). The model bench reads the shaping table from ``ks_clocks`` at each corner, and the planted fault ``toggle_xor_for_xnor`` drops its SNDR to 59.5 dB at tt, below the ``sndr`` row.
    * - F4
      - At g = 0.5 the SQNR budget fails, and g = 1 overloads the inner loop.
      - serious
      - g chosen by the coefficient script under swing and stability bounds (see F11 and R1): g = 0.8.
-     - ``make coefficients`` prints SQNR against level and the peak of a2 u1 / b2. The model's per-non-ideality runs are pending (``model``).
+     - ``make coefficients`` prints SQNR against level and the peak of a2 u1 / b2. The model bench prints ``sndr_db`` at every corner (``sndr``, at least 72 dB), and ``make model-runs`` runs each non-ideality alone and checks that the losses sum to the whole within 0.5 dB (``doc/model_runs.rst``).
    * - F5
      - A noise row built from .noise plus switch kT/C misses the sampled OTA thermal noise and reads about 34 uVrms where the truth is about 39 uVrms at fast.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - The capacitor area leaves out the dummy ring.
      - minor
      - The datasheet takes the area from the drawn bounding box.
-     - Pending until ``ks_integrator1`` is drawn (``layout_ks_integrator1``).
+     - The datasheet's area is ``ks_integrator1.area_um2`` as signoff prints it for the drawn cell (32,700 um2, against the estimate, ``target_integrator1_area``).
    * - F11
      - The coefficient script's bound of 0.85 on the peak of a2 u1 / b2 cannot hold with g near 0.75. The quantisation part of u1 makes the peak about 1.7 g at -6 dBFS, so the bound allows only g = 0.44 and about 69 dB of ideal SQNR, which fails the 72 dB row before any thermal noise.
      - serious
@@ -76,17 +76,17 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - Integrator 1 corrects only the mean of each bit pair, so the order within a pair is free and the raw bitstream is only first-order shaped: a sinc3 on raw BIT gives about 51 dB at -6 dBFS against 74.6 dB on pair means (``make coefficients``). Nothing told the decimator which bits form a pair.
      - serious
      - ``ks_clocks`` brings the cycle flag out as the pin CYCLE_A. The decimator must replace the two bits of each slow cycle by their mean ahead of the sinc3, and SNDR is measured on that same sequence.
-     - The pin is in ``ks_modulator`` and the coefficient script prints both columns. The decimator is pending (``decimator``, ``case_pair_mean``).
+     - The pin is in ``ks_modulator`` and the coefficient script prints both columns. ``ks_decimator`` averages the pairs that CYCLE_A marks. The ``logic`` bench holds the raw-bits cases (a pair pattern that must give DATA 0 whichever edge cycle A starts on) and a sine compared with the exact sinc3 of its pair means.
    * - C2
      - With +1/-1 bits an all-ones stream (positive full scale or a large electrode offset) sums to 128^3 = 2^21 after the sinc3 and wraps to negative full scale in a signed 22-bit word.
      - serious
      - DATA is two's complement with +1/-1 weighting, computed on 23 bits and saturated to 22.
-     - Pending with the decimator (``decimator``, ``case_full_scale_wrap``). Its bench must hold all-ones and all-zeros cases.
+     - The ``logic`` bench feeds all-ones and all-zeros streams and expects exactly 2^21 - 1 and -2^21. The planted fault ``pairs_on_wrong_cycle_a_level`` is caught by ``logic_bench``.
    * - R1
      - At fast the first cut's ideal SQNR on pair means (74.6 dB at g = 0.75) and its noise estimate (34.2 uVrms) sum to 72.2 dB, and single records scatter by about 0.8 dB, so the 72 dB row would hold only by chance.
      - serious
      - The coefficient script chooses g = 0.8 (Cint1 = 2.5 pF, Cs2 : Cdac2 : Cint2 = 4 : 2 : 8, 75.8 dB over four start states), now asking that SQNR at -3 dBFS stay within 1 dB of its -6 dBFS figure, which g = 0.889 misses (76.1 dB falling to 74.7 dB). OTA1's sampled noise is cut by 2 pF across its outputs, with its currents doubled to keep its settling (see the OTA 1 notes).
-     - ``noise`` prints ``sndr_budget_db``, the ideal SQNR of the netlist's loop gain power-summed with the corner's noise estimate, as the project row ``sndr_budget`` (at least 73.0 dB at every corner). The model replaces it (``model``).
+     - ``noise`` prints ``sndr_budget_db``, the ideal SQNR of the netlist's loop gain power-summed with the corner's noise estimate, as the project row ``sndr_budget`` (at least 73.0 dB at every corner). The model's ``sndr`` row now stands beside it.
    * - R2
      - OTA1's output branch carried 0.25 uA, the difference of a 1.25 uA sink and half a 2 uA tail mirrored from separate chains, about 25% at one sigma, so at -3 sigma the load could not source a large step.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - The first review gave the DAC cap mismatch about four times too small, so a model run at that figure would show no difference between shaping on and off.
      - moderate
      - The F3 row gives d = 0.54% at three sigma. The kit's simulation model holds a smaller MIM mismatch (0.47% over the square root of the area in um2): 30 fixed seeds give 0.035% at one sigma for cap A against cap B, 0.10% at three sigma. The model must use the larger figure to show the shaping.
-     - ``dac_match`` over 30 seeds (``dac_pair_mismatch``, at most 0.54% at three sigma). The model's runs with shaping on and off are pending (``model``).
+     - ``dac_match`` over 30 seeds (``dac_pair_mismatch``, at most 0.54% at three sigma). The model uses 0.54% for the ``sndr`` row and ``make model-runs`` shows it with shaping on and off.
    * - R4
      - On a slower machine the first cut's modulator runs took 1799 to 2134 CPU-s and the whole CI run 237 CPU-minutes, so on two cores CI would take about 119 of its 120 minutes before the extracted integrator arrived.
      - serious
@@ -107,3 +107,18 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - minor
      - The select of the cap that the toggle names for y[2k] rises in A,P1 and is held to the end of B,P1, and the other cap is charged in B,P1. Both reference switches open after S1E.
      - ``clocks`` rows ``reference_lag`` (each cap alone, the held select included) and ``dac_assignment`` (which now also fails a dip of the held select). ``slot_error`` with a reference copy, as the project row ``dac_slot_error`` (at most 0.02%).
+   * - M1
+     - On the ideal loop the SNDR of DATA over 1 to 250 Hz is 81.5 dB against 75.9 dB on the pair means at 32 kHz, because the sinc3's droop (11.8 dB at 250 Hz) removes most of the shaped noise near the band edge. A bench that asks DATA to lie within 1 dB of the pair-mean figure would fail a correct decimator.
+     - minor
+     - The ``logic`` bench compares DATA's SNDR with that of an exact floating-point sinc3 by 128 of the same record's pair means, within 1 dB, and prints the pair-mean figure beside it. A decimator that pairs the wrong bits gives about 49 dB there.
+     - ``logic`` (``logic_bench``). With the droop undone over the band, DATA gives about 73.8 dB on the ideal loop, 2 dB under the pair means, which is the aliasing of the sinc3 at an output rate of twice the band edge.
+   * - M2
+     - A model that takes the shaping rule as given cannot see a clock block whose toggle is wired wrong, so no circuit fault of the shaping could move the model's figure.
+     - serious
+     - The model bench drives ``ks_clocks`` with a 40-bit pattern that takes every pair with the toggle on each cap, reads which cap takes each bit and how the toggle moves, and gives the model that table (cap mask and next-toggle mask).
+     - ``model`` at every corner. The planted fault ``toggle_xor_for_xnor`` gives a next-toggle mask of 105 against 150 and 59.5 dB at tt.
+   * - M3
+     - The architecture's estimate of 0.035 mm2 for the whole macro leaves out the decimator, which the flow places as 1419 cells (14,408 um2 of cells at 45% utilisation, about 32,000 um2 of core).
+     - minor
+     - None in this release. The datasheet gives the decimator's area beside the drawn integrator's and says that the other analog blocks are not drawn.
+     - ``flow`` (cell count and area in its log).
