@@ -5,9 +5,7 @@ python3 -m klover.agreement   (a signoff command bench)
 Both means are corrected by the change of integrator 1's state across each window, so that
 only the converters and not their windows are compared."""
 import json
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -82,13 +80,11 @@ def largest_difference(transistors, modelled):
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    except KeyError as error:
-        print(f"agreement: the signoff environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, folder, temperature_c = deck.environment()
+    except deck.DeckError as error:
+        print(f"agreement: {error}", file=sys.stderr)
         return 2
     try:
-        temperature_c = float(os.environ["SIGNOFF_TEMP"])
         block, _ = blocks.collect(header, netlist, folder / "blocks", temperature_c)
         parameters = model_bench.model_parameters(block)
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")

@@ -1,4 +1,5 @@
 """Fill in a plain ngspice deck from benches/ for a signoff command bench, run it and read its figures."""
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -74,3 +75,12 @@ def printed(log, name):
     if values[0] != values[0] or abs(values[0]) == float("inf"):
         raise DeckError(f"the deck printed {name} = {found[0]}")
     return values[0]
+
+
+def environment():
+    """Header, netlist, run folder and temperature that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise DeckError(f"the signoff environment is incomplete ({error})") from None

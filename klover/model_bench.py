@@ -7,7 +7,6 @@ The block decks run first (klover.blocks), then the model runs RECORDS fixed-see
 power mean of their SNDRs on the pair means. parameters.json in the run folder holds the set, in
 the form that make model-runs reads."""
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -46,11 +45,9 @@ def sndr(parameters, folder, records=RECORDS):
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"model: the signoff environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, folder, temperature_c = deck.environment()
+    except deck.DeckError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         block, figures = blocks.collect(header, netlist, folder, temperature_c)

@@ -13,7 +13,6 @@ spectrum, so their noise is counted twice, which errs high.
 It also prints an SNDR budget for a -6 dBFS sine: the ideal SQNR of the loop gain that the
 netlist's unit counts give, power-summed with this noise estimate.
 """
-import os
 import re
 import sys
 from pathlib import Path
@@ -188,11 +187,9 @@ def figures(log, spectrum_path, cs_count, ci_count, temperature_c):
 
 def main():
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"noise: the signoff environment is incomplete ({error})", file=sys.stderr)
+        header, netlist, folder, temperature_c = deck.environment()
+    except deck.DeckError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 2
     spectrum = folder / "noise_spectrum.dat"
     try:
