@@ -3,12 +3,13 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_RUN := build/signoff/klover_sigma.sim.modulator/spec/modulator/tt
+WAKEUP_RUN := build/runs/wakeup_tt
 CROSSINGS := crossings/klover_sigma_crossings.toml
 CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim check test signoff coefficients crossings layout picture model-parameters model-runs logic flow
+.PHONY: deps sim wakeup check test signoff coefficients crossings layout picture model-parameters model-runs logic flow
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,6 +18,11 @@ sim: deps layout
 	signoff sim signoff/klover_sigma.toml modulator --corner tt --samples 0
 	$(PYTHON) -m klover.plot $(SIM_RUN)/modulator.dat build/modulator_tt.png \
 		--title "modulator bench, tt, extracted ks_integrator1, +0.3 V DC"
+
+wakeup: deps layout
+	signoff sim signoff/klover_sigma.toml wakeup --corner tt --samples 0 -j 1 --out $(WAKEUP_RUN)
+	$(PYTHON) -m klover.plot_wakeup $(WAKEUP_RUN)/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
+		--title "wakeup bench, tt, extracted ks_integrator1, 0 V input"
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -170,20 +170,27 @@ def settling_time(times, values, tolerance=WAKE_TOLERANCE, final_count=FINAL_STR
     return times[settled_from], final, np.ptp(values[-final_count:])
 
 
-def wakeup_figures(table):
+def wakeup_strobes(table):
+    """(release, strobe times, {stage: (strobes, settled time, final, span)}) for both output common modes."""
     release = release_time(table)
     edges = clock_edges(table)
     edges = edges[edges - STROBE_LEAD > release]
     times = edges - STROBE_LEAD
-    figures, worst = {}, 0.0
+    stages = {}
     for stage in ("1", "2"):
         common = common_mode_strobes(table, f"out{stage}p", f"out{stage}n", edges)
-        settled, final, span = settling_time(times, common)
+        stages[stage] = (common, *settling_time(times, common))
+    return release, times, stages
+
+
+def wakeup_figures(table):
+    release, _, stages = wakeup_strobes(table)
+    figures = {}
+    for stage, (_, settled, final, _) in stages.items():
         figures[f"out{stage}_wake_us"] = (settled - release) * 1e6
         figures[f"out{stage}_final_v"] = final
-        worst = max(worst, span)
     figures["wakeup_us"] = max(figures["out1_wake_us"], figures["out2_wake_us"])
-    figures["final_span_mv"] = worst * 1e3
+    figures["final_span_mv"] = max(span for *_, span in stages.values()) * 1e3
     return figures | summing_node_errors(table, release)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from klover import measure
+from klover import measure, plot_wakeup
 from klover.loop import simulate
 from klover.waveform import WaveformError, read_table
 
@@ -155,6 +155,33 @@ def test_wakeup_takes_the_slower_common_mode(taus):
 def test_wakeup_fails_when_never_settled():
     with pytest.raises(WaveformError):
         measure.wakeup_figures(wake_table(40e-6, 2e-3))
+
+
+def test_wakeup_strobes_give_each_stage_its_own_settling():
+    release, times, stages = measure.wakeup_strobes(wake_table(40e-6, 90e-6))
+    assert release == pytest.approx(1e-3, abs=STEP)
+    assert times[0] > release
+    for stage, tau, start in (("1", 40e-6, 0.5), ("2", 90e-6, -0.4)):
+        common, settled, final, _ = stages[stage]
+        assert common.size == times.size
+        assert (settled - release) * 1e6 == pytest.approx(expected_wake(tau, start), abs=0.5)
+        assert final == pytest.approx(0.9, abs=1e-4)
+
+
+def test_wakeup_plot_refuses_missing_and_garbled_records(tmp_path):
+    record = tmp_path / "wakeup.dat"
+    write(record, wake_table(40e-6, 90e-6))
+    assert plot_wakeup.main([str(record), str(tmp_path / "wakeup.png")]) == 0
+    assert (tmp_path / "wakeup.png").stat().st_size > 0
+    assert plot_wakeup.main([str(tmp_path / "absent.dat"), str(tmp_path / "absent.png")]) == 1
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(record.read_text().replace("e-0", "e-o", 1))
+    assert plot_wakeup.main([str(garbled), str(tmp_path / "garbled.png")]) == 1
+    table = wake_table(40e-6, 90e-6)
+    del table["out2n"]
+    write(tmp_path / "short.dat", table)
+    assert plot_wakeup.main([str(tmp_path / "short.dat"), str(tmp_path / "short.png")]) == 1
+    assert not any((tmp_path / name).exists() for name in ("absent.png", "garbled.png", "short.png"))
 
 
 def test_garbled_and_missing_records(tmp_path):
