@@ -166,8 +166,9 @@ def report(parameter_path, figures, seeds, seconds, counts, long_figure):
         "==========",
         "",
         "These figures come from the real-number model (model/ks_modulator_model.sv) run in Icarus Verilog, "
-        f"with the parameter set {parameter_path}. Its values are placeholders until the model bench extracts "
-        "them from the block benches at each corner, so no row of the specification is judged here. Each "
+        f"with the parameter set {parameter_path}. The model bench wrote that set from the block benches at "
+        "its corner (make model-parameters), with the DAC caps 0.54% apart. These runs are longer than CI "
+        "allows, and the sndr row itself is judged by the model bench at every corner. Each "
         f"figure is SNDR from 1 to 250 Hz on the pair means of {spectrum.SNDR_FAST_CYCLES} fast cycles after "
         f"the wake, with a {TONE_HZ:g} Hz sine, and the power mean of {len(seeds)} records that differ in noise "
         "seed and sine phase.",
