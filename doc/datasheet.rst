@@ -1,0 +1,787 @@
+Klover-Sigma datasheet
+======================
+
+Klover-Sigma is a hard analog macro for a wearable ECG chip on SKY130 (sky130A) that converts a ±0.6 V differential input over a 250 Hz band into a one-bit stream at 64 kHz. It is a second-order, fully differential, multirate switched-capacitor sigma-delta modulator whose first integrator samples at 32 kHz while the second integrator and the comparator run at 64 kHz, and a sinc3 decimator by 128 (ks_decimator) turns the stream into 22-bit words at 500 Hz.
+
+.. code-block:: text
+
+       INP/INN ──► [ integrator 1, 32 kHz ] ──v1──► [ integrator 2, 64 kHz ] ──v2──► [ StrongARM + SR ] ──► BIT
+   VREFP/VREFN ──►  Cs1 1 pF, Cint1 2.5 pF           Cs2 : Cdac2 : Cint2 = 4 : 2 : 8                  │
+                    DAC caps A, B 0.5 pF ◄───── shaped A/B assignment ◄───────────────────────────────┘
+           CLK ──► [ clocks: PD synchroniser, wake counter, cycle flags, non-overlap phases, A/B toggle ] ──► switches, CYCLE_A
+            PD ──► [ bias: beta multiplier, start-up, VCMI 0.2 V, VCM divider ] ──► OTA reference currents
+
+       BIT, CYCLE_A, CLK, PD ──► [ ks_decimator: pair mean, sinc3 by 128, flush count ] ──► DATA, VALID, READY
+
+Loop and coefficients
+---------------------
+
+Signals are normalised to the 0.6 V reference, so a bit is ±1. Once per slow cycle integrator 1 takes the input minus the mean of the two bits of that cycle, which return through DAC caps A and B charged on alternate fast cycles. Integrator 2 samples the held v1 on every fast cycle and subtracts the bit of that cycle, and the comparator gives the sign of v2.
+
+============  ===============  =====
+coefficient   ratio            value
+============  ===============  =====
+a1            Cs1 / Cint1      0.4
+a2            Cs2 / Cint2      0.5
+b2            Cdac2 / Cint2    0.25
+g             a1 a2 / b2       0.8
+============  ===============  =====
+
+The loop gain g = 0.8 was chosen by ``make coefficients`` for 75.8 dB of ideal SQNR at -6 dBFS under bounds on both integrator swings and on stability up to -3 dBFS. For a DC input x the bit mean is 0.5 + x / 1.2 V, so +0.3 V gives 0.75. Integrator 1 corrects only the mean of each bit pair, so raw BIT is first-order shaped and a decimator must average each cycle-A bit with the cycle-B bit after it before its filter. A toggle in ks_clocks gives the +1 of each unequal pair to the cap that did not take the last one, which shapes the A-B mismatch to first order.
+
+Pins and timing
+---------------
+
+.. list-table:: Modulator pins
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - analog in
+     - ±0.6 V differential full scale
+   * - VREFP, VREFN
+     - analog in
+     - 1.2 V and 0.6 V references
+   * - CLK
+     - in
+     - 64 kHz, 50% duty
+   * - PD
+     - in
+     - power-down, active high, asynchronous. It must be high while VDD ramps.
+   * - BIT
+     - out
+     - bitstream, 1 for a positive decision. It changes within 50 ns of each rising CLK edge and is held for the rest of the fast cycle.
+   * - CYCLE_A
+     - out
+     - high during cycle A, the first fast cycle of each slow cycle. It changes within 50 ns of the rising CLK edge.
+
+After PD falls, a two-stage synchroniser and a wake counter of 16 fast cycles hold both integrators in reset while the bias starts, and the loop then starts at a cycle A from a zero state.
+
+.. list-table:: Decimator ports (ks_decimator)
+   :header-rows: 1
+   :widths: 14 12 8 66
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - CLK
+     - in
+     - 1
+     - the modulator's 64 kHz clock
+   * - PD
+     - in
+     - 1
+     - power-down, active high, asynchronous reset through a two-stage synchroniser
+   * - BIT, CYCLE_A
+     - in
+     - 1
+     - from the modulator, sampled on the falling CLK edge
+   * - DATA
+     - out
+     - 22
+     - two's complement, full scale ±2^21 for ±0.6 V, saturated at 2^21 - 1, 0 until the first valid word
+   * - VALID
+     - out
+     - 1
+     - high from the first flushed word until PD rises
+   * - READY
+     - out
+     - 1
+     - high for one CLK cycle with each new word
+
+BIT and CYCLE_A are sampled on the falling edge, which leaves about 7.76 us of setup and 7.81 us of hold. Edges below are the rising CLK edges after PD falls, counted from 1.
+
+=================================  =====================================================================
+event                              edge
+=================================  =====================================================================
+reset synchroniser releases        2
+40-cycle wake wait ends            42
+filter starts (E0)                 first edge from 43 on that ends a cycle B after a cycle A
+VALID rises, first word, READY     E0 + 385 (edge 428, 6.69 ms after PD falls, with cycle A on odd edges)
+later words                        every 128 edges
+=================================  =====================================================================
+
+The word registered on edge e is the sinc3 of the 191 pairs whose cycle-A bits lie in cycles e - 387 to e - 7. When PD rises, VALID, READY and DATA fall within the delay of the reset path. ``rtl/README.md`` gives the registers and the logic bench's cases.
+
+Operating conditions
+--------------------
+
+=====================  ==========================================================
+condition              value
+=====================  ==========================================================
+supply VDD             1.62 to 1.98 V
+temperature            -20 to 85 C
+VREFP, VREFN           1.2 V and 0.6 V, each through 100 Ohm with 100 pF at the pin
+input common mode      (VREFP + VREFN) / 2 ± 50 mV
+input source           up to 1 kOhm a side
+CLK                    64 kHz, 50% duty, 2 ns edges
+BIT and CYCLE_A load   50 fF each
+=====================  ==========================================================
+
+The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C, low resistors and capacitors). ``doc/crossings.rst`` gives the shortest bench of each block at the corners that cross these ranges.
+
+Results
+-------
+
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The circuits and the decks of the transistor benches are the same at every commit named here.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 12 70 18
+
+   * - Run
+     - Command
+     - Commit
+   * - ci
+     - ``.ci/run`` on a clean clone (``signoff run`` on both configurations)
+     - 3df0f7f
+   * - model bench
+     - ``signoff sim signoff/klover_sigma.toml model --corner C --samples 0``
+     - 65c8ba6
+   * - agreement bench
+     - ``signoff sim signoff/klover_sigma.toml agreement --corner tt --samples 0``
+     - 65c8ba6
+   * - logic, flow
+     - ``signoff sim signoff/klover_sigma.toml logic`` and ``flow``
+     - f567c60
+   * - wakeup
+     - ``signoff sim signoff/klover_sigma.toml wakeup --corner slow,fast --samples 0 -j 1`` and ``make wakeup`` (tt)
+     - 0683c81, 45358cb (tt)
+   * - blocks
+     - ``signoff sim signoff/klover_sigma.toml headroom switches comparator clocks slot_error --corner tt,slow,fast --samples 0 -j 1``
+     - 0683c81
+   * - mismatch
+     - ``signoff sim signoff/klover_sigma.toml headroom --corner fast --samples 30 -j 1``
+     - 0683c81
+   * - model-runs
+     - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
+     - f12b9b0
+   * - faults
+     - each patch of ``tests/faults/`` applied to a copy of the tree, then ``signoff sim signoff/klover_sigma.toml bias --corner tt,slow,fast --samples 0 -j 1``, ``python3 -m klover.logic build/logic``, or ``make layout`` and ``signoff run signoff/ks_integrator1.toml --only lvs``
+     - 45358cb
+
+The locked rows come first, then the project's own rows. Where a row judges one corner only, its limit names that corner, and the figures at the other corners are given as the bench printed them. The margin is the distance to the limit at the worst corner that the row judges. An empty cell is a corner with no figure that the row does not judge, and "not run" marks a corner that the row judges but that no run here reached.
+
+.. list-table:: Locked rows (signoff/klover_sigma.limits.toml)
+   :header-rows: 1
+   :widths: 18 22 9 9 9 12 9 12
+
+   * - Row
+     - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Margin
+     - Source
+   * - sndr
+     - SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz
+     - 73.34 dB
+     - not run
+     - 73.10 dB
+     - at least 72 dB
+     - 1.10 dB
+     - model, model bench
+   * - noise
+     - in-band input noise, 1 to 250 Hz, estimate
+     - 28.0 uVrms
+     - 24.8 uVrms
+     - 32.0 uVrms
+     - at most 40 uVrms
+     - 8.0 uVrms
+     - extracted, ci
+   * - bitstream_mean
+     - bit mean, +0.3 V DC
+     - 0.746
+     - 0.746
+     - 0.746
+     - 0.73 to 0.77
+     - 0.016
+     - transistors, ci
+   * - ota1_gain
+     - OTA1 DC gain, integration phase
+     - 80.3 dB
+     - 80.4 dB
+     - 78.9 dB
+     - at least 60 dB at slow
+     - 20.4 dB
+     - extracted, ci
+   * - ota1_phase_margin
+     - OTA1 loop phase margin
+     - 85.4 deg
+     - 92.8 deg
+     - 84.7 deg
+     - at least 60 deg at slow
+     - 32.8 deg
+     - extracted, ci
+   * - supply_current
+     - supply current while converting
+     - 17.0 uA
+     - 12.6 uA
+     - 23.2 uA
+     - at most 60 uA at tt
+     - 43.0 uA
+     - transistors, ci
+   * - powerdown_current
+     - supply current, PD high, CLK running
+     -
+     -
+     - 0.014 uA
+     - at most 1 uA at fast
+     - 0.986 uA
+     - transistors, ci
+   * - wakeup
+     - PD release to both output common modes within 10 mV of final
+     - 312 us
+     - 297 us
+     - 297 us
+     - at most 600 us
+     - 288 us
+     - transistors, ci
+   * - model_agreement
+     - largest bit-mean difference, model against transistors, three DC inputs
+     - 0.00063
+     - not run
+     - not run
+     - at most 0.01
+     - 0.0094 at tt
+     - transistors and model, agreement bench
+   * - function_typical
+     - bit mean, +0.3 V DC
+     - 0.746
+     -
+     -
+     - 0.73 to 0.77
+     - 0.016
+     - transistors, ci
+   * - function_mismatch
+     - bit mean, +0.3 V DC, 3 mismatch samples
+     - 0.746 to 0.754
+     -
+     -
+     - 0.73 to 0.77
+     - 0.016
+     - transistors, ci
+   * - loop1_stability
+     - OTA1 loop phase margin
+     - 85.4 deg
+     - 92.8 deg
+     - 84.7 deg
+     - at least 60 deg
+     - 24.7 deg
+     - extracted, ci
+   * - loop1_cm_stability
+     - integrator 1 CMFB phase margin
+     - 85.2 deg
+     - 86.2 deg
+     - 84.5 deg
+     - at least 45 deg
+     - 39.5 deg
+     - extracted, ci
+   * - loop2_stability
+     - OTA2 loop phase margin
+     - 86.9 deg
+     - 99.3 deg
+     - 86.0 deg
+     - at least 60 deg
+     - 26.0 deg
+     - schematic, ci
+   * - loop2_cm_stability
+     - integrator 2 CMFB phase margin
+     - 84.3 deg
+     - 85.6 deg
+     - 83.6 deg
+     - at least 45 deg
+     - 38.6 deg
+     - schematic, ci
+   * - bias_startup
+     - bias within 1% of final after PD release or a supply ramp
+     - 9.2 us
+     - 11.1 us
+     - 8.9 us
+     - at most 100 us
+     - 88.9 us
+     - schematic, ci
+   * - logic_bench
+     - failures of the decimator bench
+     - 0
+     -
+     -
+     - 0
+     - 0
+     - Icarus, logic
+   * - logic_reset
+     - unknown output bits after reset
+     - 0
+     -
+     -
+     - 0
+     - 0
+     - Icarus, logic
+   * - flow_violations
+     - routing DRC and antenna violations
+     - 0
+     -
+     -
+     - 0
+     - 0
+     - OpenROAD, flow
+   * - flow_setup_slow, flow_setup_fast
+     - worst setup slack, 5% derate
+     -
+     - 7762.48 ns
+     - 7762.69 ns
+     - at least 0
+     - 7762.48 ns
+     - OpenROAD, flow
+   * - flow_hold_slow, flow_hold_fast
+     - worst hold slack, 5% derate
+     -
+     - 0.216 ns
+     - 0.178 ns
+     - at least 0
+     - 0.178 ns
+     - OpenROAD, flow
+   * - sndr_stretch
+     - SNDR at -6 dBFS (stretch)
+     - 73.34 dB
+     - not run
+     - 73.10 dB
+     - at least 76 dB
+     - missed by 2.90 dB
+     - model, model bench
+   * - offset
+     - input offset, worst of 30 mismatch samples (stretch)
+     - 2.93 mV
+     -
+     -
+     - at most 3 mV
+     - 0.07 mV
+     - transistors, ci
+
+The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95, the kit's nearest to the slow and fast corners, each on the far side of it. The flow rows themselves are judged once, under the tt corner of the configuration. The bit mean corrected for the state of integrator 1 is 0.7497, 0.7497 and 0.7496 (ci). The slow corner of the model bench was not run, so the sndr row is not yet shown at every corner.
+
+.. list-table:: Project rows (signoff/klover_sigma.toml)
+   :header-rows: 1
+   :widths: 18 22 9 9 9 12 9 12
+
+   * - Row
+     - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Margin
+     - Source
+   * - summing_node_1, summing_node_2
+     - summing-node common modes against VCMI, from 600 us after release
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
+     - at most 50 mV
+     - not recorded
+     - transistors, ci
+   * - summing_node_drift_1, summing_node_drift_2
+     - summing-node common-mode spread over the averaging window
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
+     - at most 5 mV
+     - not recorded
+     - transistors, ci
+   * - comparator_decisions
+     - bits against the sign of v2, v2 at least 5 mV from zero
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
+     - 0
+     - not recorded
+     - transistors, ci
+   * - window_shift
+     - corrected mean against the window one slow cycle later
+     - met, not recorded
+     - met, not recorded
+     - met, not recorded
+     - at most 0.001
+     - not recorded
+     - transistors, ci
+   * - wake_summing_node_1
+     - integrator 1 summing-node common mode after wake-up
+     - 0.96 mV
+     - 0.76 mV
+     - 0.54 mV
+     - at most 50 mV
+     - 49.0 mV
+     - transistors, wakeup
+   * - wake_summing_node_2
+     - integrator 2 summing-node common mode after wake-up
+     - 2.59 mV
+     - 2.57 mV
+     - 2.19 mV
+     - at most 50 mV
+     - 47.4 mV
+     - transistors, wakeup
+   * - wake_final_span
+     - spread of the last 16 output common-mode strobes
+     - 1.00 mV
+     - 0.67 mV
+     - 1.58 mV
+     - at most 2 mV
+     - 0.42 mV
+     - transistors, wakeup
+   * - ota1_headroom
+     - OTA1 tail VSD above its saturation voltage
+     -
+     - 0.242 V
+     - 0.690 V
+     - at least 0.1 V
+     - 0.142 V
+     - schematic, blocks
+   * - ota2_headroom
+     - OTA2 tail VSD above its saturation voltage
+     -
+     - 0.292 V
+     - 0.756 V
+     - at least 0.1 V
+     - 0.192 V
+     - schematic, blocks
+   * - sndr_budget
+     - ideal SQNR power-summed with the noise estimate
+     - 73.6 dB
+     - 74.0 dB
+     - 73.1 dB
+     - at least 73.0 dB
+     - 0.08 dB
+     - extracted, ci
+   * - ota1_branch_current
+     - smallest OTA1 output branch current, 30 samples
+     -
+     -
+     - 1.233 uA
+     - at least 0.5 uA
+     - 0.733 uA
+     - schematic, ci and mismatch
+   * - ota2_branch_current
+     - smallest OTA2 output branch current, 30 samples
+     -
+     -
+     - 0.141 uA
+     - at least 0.0625 uA
+     - 0.078 uA
+     - schematic, mismatch
+   * - dac_pair_mismatch
+     - DAC cap A against B, three sigma of 30 samples
+     - 0.094%
+     -
+     -
+     - at most 0.54%
+     - 0.446%
+     - extracted, ci
+   * - dac_slot_error
+     - charge difference of the cycle-A and cycle-B slots
+     - 0.00002%
+     - 0.0001%
+     - 0.00006%
+     - at most 0.02%
+     - 0.0199%
+     - extracted, ci
+   * - switch_settling
+     - largest switch Ron C over the 7.8 us phase
+     -
+     - 0.0245
+     -
+     - at most 0.0667
+     - 0.042
+     - devices, blocks
+   * - comparator_decision
+     - decision time, 1 mV overdrive
+     - 1.75 ns
+     - 3.43 ns
+     - 1.23 ns
+     - at most 50 ns
+     - 46.6 ns
+     - schematic, blocks
+   * - clock_gap
+     - smallest non-overlap of P1 and P2, and of S1 and I1
+     - 2.23 ns
+     - 4.12 ns
+     - 1.55 ns
+     - at least 1 ns
+     - 0.55 ns
+     - schematic, blocks
+   * - clock_early
+     - smallest lead of an early copy
+     - 0.88 ns
+     - 1.49 ns
+     - 0.71 ns
+     - at least 0.5 ns
+     - 0.21 ns
+     - schematic, blocks
+   * - clock_delayed_p1
+     - delay of every reference select after P1 rises
+     - 1.59 ns
+     - 2.94 ns
+     - 1.16 ns
+     - at least 1 ns
+     - 0.16 ns
+     - schematic, blocks
+   * - reference_lag
+     - reference select off after its top-plate switch
+     - 0.90 ns
+     - 1.69 ns
+     - 0.67 ns
+     - at least 0.5 ns
+     - 0.17 ns
+     - schematic, blocks
+   * - wake_count
+     - fast cycles from PD release to RST falling
+     - 16
+     - 16
+     - 16
+     - exactly 16
+     - 0
+     - schematic, blocks
+   * - dac_assignment
+     - slow cycles whose cap selects differ from the shaping rule
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, blocks
+
+The ci run met the four groups of modulator rows at every corner, and their figures were not kept with the run. The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above.
+
+.. figure:: modulator_tt.png
+
+   v1, v2 and BIT at tt over 48 fast cycles from the start of the averaging window of the modulator bench (+0.3 V DC, extracted ks_integrator1). Plotted by ``python3 -m klover.plot`` from the tt record of the ci run (3df0f7f).
+
+Area
+----
+
+=============================================  ================================  ========================================
+part                                           area                              source
+=============================================  ================================  ========================================
+ks_integrator1, drawn bounding box             32,700 um2                        ``ks_integrator1.area_um2``, ci
+capacitor array of ks_integrator1, dummy ring  about 13,150 um2 (128 by 103 um)  ``make layout``, ``doc/notes/layout.rst``
+ks_decimator, placed standard cells            14,408 um2 in 1419 cells          flow
+ks_decimator core at 45% utilisation           about 32,000 um2                  flow
+ks_bias, ks_integrator2, ks_comparator         not drawn
+ks_clocks                                      not drawn
+=============================================  ================================  ========================================
+
+The macro has not been placed, so it has no measured area. As an estimate only, it will cover more than 0.065 mm2, which is the sum of the drawn integrator and the decimator's core before the undrawn blocks are added. The integrator exceeds the architecture's 10,000 to 12,500 um2 because it holds 12 pF in 48 units at a 12.8 um pitch with a ring of 32 dummies (``target_integrator1_area`` in ``signoff/pending``).
+
+.. figure:: ks_integrator1_layout.png
+
+   ks_integrator1 as drawn by ``make layout`` and plotted by ``make picture``.
+
+Supply current and power
+------------------------
+
+The modulator's supply current covers the bias, both integrators, the comparator and the clock block while converting +0.3 V. The power is the current times VDD at the corner. The reference pins and the decimator are not included, and the decimator's power was not simulated.
+
+==========================  =========  =========  =========  ====================
+figure (ci)                 tt         slow       fast       limit
+==========================  =========  =========  =========  ====================
+supply current, converting  17.0 uA    12.6 uA    23.2 uA    at most 60 uA at tt
+power, converting           30.6 uW    20.4 uW    45.9 uW
+supply current, PD high                           0.014 uA   at most 1 uA at fast
+==========================  =========  =========  =========  ====================
+
+Wake-up
+-------
+
+The wakeup bench holds PD high for 1 ms with CLK running and a zero input, releases it and runs for 1.2 ms. Both output common modes are strobed at the end of every P2, because switching ripple within a phase exceeds 10 mV. The final value is the mean of the last 16 strobes, and wake-up is the first strobe after which every strobe stays within 10 mV of it. During the 16 wake cycles the resets hold both outputs at VCM, which at tt lies 9 mV below the final common mode of integrator 1 and 16 mV below that of integrator 2. Both common modes step when the resets open, between 265 and 281 us after PD falls at tt. Integrator 2 is inside its band from the first strobe after that and integrator 1 from the third.
+
+================================  ========  ========  ========
+figure (wakeup)                   tt        slow      fast
+================================  ========  ========  ========
+integrator 1 output, wake-up      312.4 us  296.8 us  296.8 us
+integrator 2 output, wake-up      281.2 us  265.5 us  281.2 us
+integrator 1 output, final        0.8959 V  0.8953 V  0.8968 V
+integrator 2 output, final        0.9033 V  0.9080 V  0.9035 V
+================================  ========  ========  ========
+
+The ci run gave 312, 297 and 297 us for wake-up at tt, slow and fast.
+
+.. figure:: wakeup_tt.png
+
+   Output common modes of both integrators at the end of each P2 after PD falls, with the band of ±10 mV around each final value and the wake-up instant. Written by ``make wakeup`` (``signoff sim`` of the wakeup bench at tt, then ``python3 -m klover.plot_wakeup``) at commit 45358cb.
+
+Noise and SNDR budget
+---------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise row is an estimate. The noise bench takes .noise of the extracted first integrator and computes three input-referred terms: switch kT/C over both phases of Cs1 and the DAC caps, OTA1's wideband noise sampled at the end of each integration, and OTA1's in-band noise. At fast they are 26.6, 12.1 and 13.0 uVrms, 32.0 uVrms together (ci).
+
+The model takes the same three terms from its block benches as a sigma per slow sample and a fitted in-band density. Over 1 to 250 Hz at a 32 kHz sample rate the tt set of the model bench corresponds to about 22.7 uVrms of kT/C, 10.1 uVrms of sampled OTA noise and 12.8 uVrms in band, 27.9 uVrms in total, against 28.0 uVrms from the noise bench at tt. These in-band figures are computed from the parameter set and were not simulated on their own.
+
+The SNDR budget (project row ``sndr_budget``) power-sums the ideal SQNR of the netlist's loop gain with the noise estimate of the corner. It stands beside the model's figure, which adds finite gain, settling, slew, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
+
+======================================  =========  =========  =========
+SNDR at -6 dBFS                         tt         slow       fast
+======================================  =========  =========  =========
+budget, estimate (ci)                   73.6 dB    74.0 dB    73.1 dB
+model, 4 records (model bench)          73.34 dB   not run    73.10 dB
+======================================  =========  =========  =========
+
+Real-number model
+-----------------
+
+The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.73, 72.78, 73.21 and 73.73 dB.
+
+.. list-table:: Parameters extracted at tt (model bench)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Integrator 1
+     - Integrator 2
+   * - sampling cap
+     - Cs1 0.99994 pF
+     - Cs2 0.39988 pF
+   * - DAC cap
+     - 0.49997 pF each
+     - Cdac2 0.19994 pF
+   * - integrating cap
+     - Cint1 2.4998 pF
+     - Cint2 0.79976 pF
+   * - summing-node parasitic
+     - 0.861 pF
+     - 0.258 pF
+   * - OTA DC gain
+     - 10,390 (80.3 dB)
+     - 21,182 (86.5 dB)
+   * - closed-loop time constant
+     - 0.372 us
+     - 0.319 us
+   * - slew rate, differential
+     - 0.485 V/us
+     - 0.619 V/us
+   * - output swing, differential
+     - 1.645 V
+     - 1.376 V
+   * - noise
+     - kT/C 182 uV and sampled OTA 80.8 uV per slow sample, 0.119 uV/sqrt(Hz) in band with a flicker corner of 2040 Hz
+     - 249 uV per fast sample
+
+The comparator offset reads -0.05 mV at a resolution of 0.1 mV. The shaping table read from ks_clocks equals the rule (cap mask 6, next mask 150).
+
+The runs below are too long for CI and use the fast corner's extracted set (model-runs). Each figure other than the long record is the power mean of 8 records of 128000 fast cycles.
+
+=================================================  ===============
+run                                                SNDR at -6 dBFS
+=================================================  ===============
+ideal loop                                         75.3 dB
+fast set                                           73.1 dB
+fast set, one record of 1024000 fast cycles        73.0 dB
+=================================================  ===============
+
+With the A-B pair at ±0.54%, shaping keeps the fast set at 73.1 and 73.2 dB. Without shaping it falls to 60.8 and 59.1 dB, and the ideal loop to 60.9 and 59.4 dB.
+
+Each row below runs the ideal loop with one group of values of the fast set. The loss is the drop from the ideal loop, and the added noise is the noise power that the group adds, relative to the signal.
+
+=========================  ==========  ========  ===============
+non-ideality               SNDR alone  loss      added noise
+=========================  ==========  ========  ===============
+kT/C noise                 73.6 dB     1.70 dB   -78.5 dB
+OTA 1 sampled noise        75.0 dB     0.25 dB   -87.5 dB
+OTA 1 in-band noise        75.1 dB     0.22 dB   -88.0 dB
+OTA 1 finite gain          75.4 dB     -0.11 dB  none measurable
+OTA 1 settling and slew    75.3 dB     0.00 dB   none measurable
+OTA 1 clipping             75.3 dB     0.00 dB   none measurable
+DAC mismatch, shaped       75.3 dB     -0.04 dB  none measurable
+integrator 2               75.3 dB     0.00 dB   -112.0 dB
+comparator offset          75.3 dB     0.01 dB   -100.6 dB
+=========================  ==========  ========  ===============
+
+The added noise of every row, summed onto the ideal loop's own, predicts 73.36 dB, and the whole set gives 73.11 dB. The ideal loop itself stays below the 76 dB stretch row, and kT/C of the 1 pF sampling caps is by far the largest loss after it.
+
+.. figure:: model_sndr_level.png
+
+   SNDR against input level for the ideal loop and the fast corner's parameter set, power means of 4 records at each level (model-runs).
+
+.. figure:: model_spectrum.png
+
+   Pair-mean spectrum of one record of 1024000 fast cycles with the fast corner's parameter set, Blackman-Harris window (model-runs).
+
+Agreement of model and transistors
+----------------------------------
+
+The agreement bench runs one transistor transient of 3.38 ms at tt, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window. The transistor part took 486 CPU-s, about half of one modulator run.
+
+==========  ===========  ========  ==========
+input       transistors  model     difference
+==========  ===========  ========  ==========
++0.3 V      0.74943      0.75006   0.00063
+-0.25 V     0.29209      0.29176   0.00033
++0.01 V     0.50841      0.50838   0.00003
+==========  ===========  ========  ==========
+
+The largest difference, 0.00063, is the ``model_agreement`` figure (agreement bench, tt). The slow and fast corners were not run.
+
+Decimator logic and flow
+------------------------
+
+The logic bench compiles the decimator and its self-checking testbench with Icarus around the model with its ideal default parameters. It found no failure and no unknown output bit after reset, and each of the 1066 words compared equals the exact sinc3 of its own pair means. On the -6 dBFS sine the SNDR of DATA is 81.52 dB, equal to that of the exact sinc3 of the same pair means, against 75.94 dB on the pair means at 32 kHz. The sinc3's droop removes shaped noise near 250 Hz, so DATA is compared with the exact sinc3 and not with the pair-mean figure.
+
+The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5% derate, and times the routed design with the slow and fast Liberty views alone. It reports no routing DRC or antenna violation and the slacks in the table above. Synthesis gives 1419 cells, placed as 14,408 um2 of cells at 45% utilisation. The flow took 2.7 to 3.2 minutes of wall time.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 18 20
+
+   * - Patch
+     - What it breaks
+     - Caught by
+     - Figure with the fault
+   * - ``bias_startup_open``
+     - The drain of the start-up injection device of ks_bias is left on a net of its own, so the beta multiplier cannot leave its zero-current state.
+     - ``bias_startup``
+     - 190.5 us at tt, 171.6 us at fast, no value at slow (faults)
+   * - ``toggle_xor_for_xnor``
+     - The shaping toggle in ks_clocks takes an xor2 for the xnor2, so the A-B mismatch is no longer shaped.
+     - ``sndr``
+     - next mask 105, 59.5 dB at tt (model bench)
+   * - ``dac_unit_in_wrong_cap``
+     - One p-side unit of DAC cap A is typed as cap B in the array map, so A keeps one unit and B gets three.
+     - LVS of ``signoff/ks_integrator1.toml``
+     - netgen finds cap A at 121.66 um2 and cap B at 364.98 um2 of MIM against 243.32 um2 each (faults)
+   * - ``pairs_on_wrong_cycle_a_level``
+     - ks_decimator pairs each cycle-B bit with the next cycle-A bit.
+     - ``logic_bench``
+     - 3189 failures, SNDR of DATA 50.0 dB (faults)
+
+Open items
+----------
+
+``signoff/pending`` lists what is not met. No binding row stands in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Status
+   * - ``sndr_stretch``
+     - The 76 dB stretch row is missed on the model, 73.34 dB at tt and 73.10 dB at fast. The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
+   * - ``target_ota1_swing``
+     - With the outputs at 0.9 ± 0.25 V a side every device of OTA1's output stack keeps at least 15 mV above its vdsat at slow and fast. The architecture asked for 0.35 to 1.25 V a side.
+   * - ``target_modulator_cpu``
+     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``.
+   * - ``target_integrator1_area``
+     - The drawn ks_integrator1 covers 32,700 um2 against the 10,000 to 12,500 um2 estimated for 8.5 pF of MIM.
+
+The sndr row at slow and the agreement row at slow and fast have no figure yet. CI runs them with every other row.

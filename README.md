@@ -14,43 +14,58 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 3df0f7f with an empty HOME (`signoff run` on both configurations). The first integrator is its extracted layout (capacitance only) and the other blocks are schematics with junction areas and estimated wire loads. The margin is the distance to the limit at the worst corner.
+`doc/datasheet.rst` is the reference for an integrator: pins and timing, operating conditions, every row with its source, area, power, wake-up, noise, the model and the planted faults. The table below follows it, and its figures come from these runs:
 
-| figure (bench) | tt | slow | fast | limit | margin |
-|---|---|---|---|---|---|
-| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 |
-| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | |
-| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 |
-| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43 uA |
-| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.99 uA |
-| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us |
-| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms |
-| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB |
-| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB |
-| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg |
-| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg |
-| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg |
-| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg |
-| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 89 us |
-| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.23 uA | at least 0.5 uA | 0.73 uA |
-| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.45% |
-| DAC slot error (`slot_error`) | 0.00002% | 0.0001% | 0.00006% | at most 0.02% | |
-| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV |
-| SNDR at -6 dBFS (model) | not built | | | at least 72 dB | |
+| run | command | commit |
+|---|---|---|
+| ci | `.ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations) | 3df0f7f |
+| model, agreement | `signoff sim signoff/klover_sigma.toml model` (or `agreement`) `--corner C --samples 0` | 65c8ba6 |
+| logic, flow | `signoff sim signoff/klover_sigma.toml logic` (or `flow`) | f567c60 |
 
-The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
+The transistor benches run on the extracted first integrator (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads, and the circuits are the same at all three commits. The margin is the distance to the limit at the worst corner that the row judges.
 
-The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 12.1 and 13.0 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain and is replaced by the real-number model once it is built.
+| figure (bench) | tt | slow | fast | limit | margin | source |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.34 dB | not run | 73.10 dB | at least 72 dB | 1.10 dB | model, 65c8ba6 |
+| the same against the stretch row | 73.34 dB | not run | 73.10 dB | at least 76 dB | missed by 2.90 dB | model, 65c8ba6 |
+| bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | not run | not run | at most 0.01 | 0.0094 at tt | transistors and model, 65c8ba6 |
+| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, 3df0f7f |
+| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, 3df0f7f |
+| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 | transistors, 3df0f7f |
+| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43.0 uA | transistors, 3df0f7f |
+| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.986 uA | transistors, 3df0f7f |
+| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us | transistors, 3df0f7f |
+| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms | extracted, 3df0f7f |
+| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB | extracted, 3df0f7f |
+| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB | extracted, 3df0f7f |
+| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg | extracted, 3df0f7f |
+| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg | extracted, 3df0f7f |
+| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg | schematic, 3df0f7f |
+| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg | schematic, 3df0f7f |
+| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 88.9 us | schematic, 3df0f7f |
+| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.233 uA | at least 0.5 uA | 0.733 uA | schematic, 3df0f7f |
+| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.446% | extracted, 3df0f7f |
+| DAC slot error (`slot_error`) | 0.00002% | 0.0001% | 0.00006% | at most 0.02% | 0.0199% | extracted, 3df0f7f |
+| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV | transistors, 3df0f7f |
+| decimator bench failures and unknown outputs after reset (`logic`) | 0 and 0 | | | 0 | 0 | Icarus, f567c60 |
+| routing DRC and antenna violations of the decimator (`flow`) | 0 | | | 0 | 0 | OpenROAD, f567c60 |
+| worst hold slack of the decimator, 5% derate (`flow`) | | 0.216 ns | 0.178 ns | at least 0 | 0.178 ns | OpenROAD, f567c60 |
+
+The slow corner of the model bench and the slow and fast corners of the agreement bench have no figure yet. The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95. The datasheet also gives every project row, the model's parameters and non-idealities, and the planted faults.
+
+The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
+
+The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 12.1 and 13.0 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain. The model's figure stands beside it and adds finite gain, settling, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
-The plot was written by `python3 -m klover.plot` from the tt record of the same run: 48 fast cycles from the start of the averaging window.
+The plot was written by `python3 -m klover.plot` from the tt record of the ci run: 48 fast cycles from the start of the averaging window.
 
 ## Layout
 
 ![ks_integrator1](doc/ks_integrator1_layout.png)
 
-ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which the capacitor array with its dummy ring takes about 13,150 um2. The other blocks are not drawn; the whole macro is not yet placed, so no macro area is given. `doc/notes/layout.rst` describes the floorplan and the matching.
+ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which the capacitor array with its dummy ring takes about 13,150 um2. The decimator's placed cells cover 14,408 um2 at 45% utilisation (flow). The other blocks are not drawn and the macro is not placed, so its area is only estimated, at more than 0.065 mm2 (`doc/datasheet.rst`). `doc/notes/layout.rst` describes the floorplan and the matching.
 
 ## Decimator
 
@@ -62,7 +77,7 @@ The CI run above took 20 minutes of wall time and 116 CPU-minutes of ngspice on 
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not built or not met, with its reason: the real-number model and its SNDR and agreement rows, the circuit fault that needs the model, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
+`signoff/pending` lists every row and part that is not met, with its reason: the SNDR stretch row, which the model misses, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). No binding row stands in it. `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
 
 ## Pins
 
@@ -81,6 +96,7 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
 ## Use
 
     make sim          # the whole modulator at tt: prints its figures and writes build/modulator_tt.png
+    make wakeup       # the wakeup bench at tt and the plot doc/wakeup_tt.png
     make check        # unit tests, then signoff run on each configuration in signoff/
     make layout       # draws ks_integrator1 into build/layout/ks_integrator1.gds
     make picture      # the layout plot doc/ks_integrator1_layout.png
@@ -104,4 +120,4 @@ Each of these targets installs the Python packages that it needs (`requirements.
 | tb/ | the decimator's testbench |
 | flow/ | the decimator's OpenROAD flow configuration, its constraints and the timing report script |
 | tests/ | unit tests, planted faults and test cases |
-| doc/ | design review table, design notes and the generated corner-crossing table |
+| doc/ | datasheet, design review table, design notes, the generated corner-crossing and model-run tables and their plots |
