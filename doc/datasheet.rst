@@ -140,17 +140,8 @@ Each figure comes from one of the runs below. The transistor benches run on the 
      - Command
      - Commit
    * - ci
-     - ``.ci/run`` on a clean clone (``signoff run`` on both configurations)
-     - 3df0f7f
-   * - model bench
-     - ``signoff sim signoff/klover_sigma.toml model --corner C --samples 0``
-     - 65c8ba6
-   * - agreement bench
-     - ``signoff sim signoff/klover_sigma.toml agreement --corner tt --samples 0``
-     - 65c8ba6
-   * - logic, flow
-     - ``signoff sim signoff/klover_sigma.toml logic`` and ``flow``
-     - f567c60
+     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations)
+     - e72f87c
    * - wakeup
      - ``signoff sim signoff/klover_sigma.toml wakeup --corner slow,fast --samples 0 -j 1`` and ``make wakeup`` (tt)
      - 0683c81, 45358cb (tt)
@@ -184,11 +175,11 @@ The locked rows come first, then the project's own rows. Where a row judges one 
    * - sndr
      - SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz
      - 73.34 dB
-     - not run
+     - 73.88 dB
      - 73.10 dB
      - at least 72 dB
      - 1.10 dB
-     - model, model bench
+     - model, ci
    * - noise
      - in-band input noise, 1 to 250 Hz, estimate
      - 28.0 uVrms
@@ -248,11 +239,11 @@ The locked rows come first, then the project's own rows. Where a row judges one 
    * - model_agreement
      - largest bit-mean difference, model against transistors, three DC inputs
      - 0.00063
-     - not run
-     - not run
+     - 0.00055
+     - 0.00074
      - at most 0.01
-     - 0.0094 at tt
-     - transistors and model, agreement bench
+     - 0.0093
+     - transistors and model, ci
    * - function_typical
      - bit mean, +0.3 V DC
      - 0.746
@@ -316,7 +307,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      -
      - 0
      - 0
-     - Icarus, logic
+     - Icarus, ci
    * - logic_reset
      - unknown output bits after reset
      - 0
@@ -324,7 +315,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      -
      - 0
      - 0
-     - Icarus, logic
+     - Icarus, ci
    * - flow_violations
      - routing DRC and antenna violations
      - 0
@@ -332,7 +323,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      -
      - 0
      - 0
-     - OpenROAD, flow
+     - OpenROAD, ci
    * - flow_setup_slow, flow_setup_fast
      - worst setup slack, 5% derate
      -
@@ -340,7 +331,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - 7762.69 ns
      - at least 0
      - 7762.48 ns
-     - OpenROAD, flow
+     - OpenROAD, ci
    * - flow_hold_slow, flow_hold_fast
      - worst hold slack, 5% derate
      -
@@ -348,15 +339,15 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - 0.178 ns
      - at least 0
      - 0.178 ns
-     - OpenROAD, flow
+     - OpenROAD, ci
    * - sndr_stretch
      - SNDR at -6 dBFS (stretch)
      - 73.34 dB
-     - not run
+     - 73.88 dB
      - 73.10 dB
      - at least 76 dB
      - missed by 2.90 dB
-     - model, model bench
+     - model, ci
    * - offset
      - input offset, worst of 30 mismatch samples (stretch)
      - 2.93 mV
@@ -366,7 +357,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - 0.07 mV
      - transistors, ci
 
-The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95, the kit's nearest to the slow and fast corners, each on the far side of it. The flow rows themselves are judged once, under the tt corner of the configuration. The bit mean corrected for the state of integrator 1 is 0.7497, 0.7497 and 0.7496 (ci). The slow corner of the model bench was not run, so the sndr row is not yet shown at every corner.
+The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95, the kit's nearest to the slow and fast corners, each on the far side of it. The flow rows themselves are judged once, under the tt corner of the configuration. The bit mean corrected for the state of integrator 1 is 0.7497, 0.7497 and 0.7496 (ci).
 
 .. list-table:: Project rows (signoff/klover_sigma.toml)
    :header-rows: 1
@@ -382,35 +373,35 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - Source
    * - summing_node_1, summing_node_2
      - summing-node common modes against VCMI, from 600 us after release
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - 0.67, 3.14 mV
+     - 0.93, 3.23 mV
+     - 0.88, 2.74 mV
      - at most 50 mV
-     - not recorded
+     - 46.8 mV
      - transistors, ci
    * - summing_node_drift_1, summing_node_drift_2
      - summing-node common-mode spread over the averaging window
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - 1.23, 0.92 mV
+     - 0.81, 0.77 mV
+     - 1.62, 1.02 mV
      - at most 5 mV
-     - not recorded
+     - 3.38 mV
      - transistors, ci
    * - comparator_decisions
      - bits against the sign of v2, v2 at least 5 mV from zero
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
      - 0
-     - not recorded
+     - 0
+     - 0
+     - 0
+     - 0
      - transistors, ci
    * - window_shift
      - corrected mean against the window one slow cycle later
-     - met, not recorded
-     - met, not recorded
-     - met, not recorded
+     - 3.6e-7
+     - 3.8e-7
+     - 1.1e-7
      - at most 0.001
-     - not recorded
+     - 0.001
      - transistors, ci
    * - wake_summing_node_1
      - integrator 1 summing-node common mode after wake-up
@@ -486,8 +477,8 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - extracted, ci
    * - dac_slot_error
      - charge difference of the cycle-A and cycle-B slots
-     - 0.00002%
-     - 0.0001%
+     - 0.00001%
+     - 0.00001%
      - 0.00006%
      - at most 0.02%
      - 0.0199%
@@ -561,7 +552,7 @@ The ci run met the four groups of modulator rows at every corner, and their figu
 
 .. figure:: modulator_tt.png
 
-   v1, v2 and BIT at tt over 48 fast cycles from the start of the averaging window of the modulator bench (+0.3 V DC, extracted ks_integrator1). Plotted by ``python3 -m klover.plot`` from the tt record of the ci run (3df0f7f).
+   v1, v2 and BIT at tt over 48 fast cycles from the start of the averaging window of the modulator bench (+0.3 V DC, extracted ks_integrator1). Plotted by ``python3 -m klover.plot`` from the tt record of the clean-clone CI run of 3df0f7f, whose circuits and modulator deck are those of e72f87c.
 
 Area
 ----
@@ -629,7 +620,7 @@ The SNDR budget (project row ``sndr_budget``) power-sums the ideal SQNR of the n
 SNDR at -6 dBFS                         tt         slow       fast
 ======================================  =========  =========  =========
 budget, estimate (ci)                   73.6 dB    74.0 dB    73.1 dB
-model, 4 records (model bench)          73.34 dB   not run    73.10 dB
+model, 4 records (ci)                   73.34 dB   73.88 dB   73.10 dB
 ======================================  =========  =========  =========
 
 Real-number model
@@ -637,7 +628,7 @@ Real-number model
 
 The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.73, 72.78, 73.21 and 73.73 dB.
 
-.. list-table:: Parameters extracted at tt (model bench)
+.. list-table:: Parameters extracted at tt (ci)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -715,17 +706,18 @@ The added noise of every row, summed onto the ideal loop's own, predicts 73.36 d
 Agreement of model and transistors
 ----------------------------------
 
-The agreement bench runs one transistor transient of 3.38 ms at tt, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window. The transistor part took 486 CPU-s, about half of one modulator run.
+The agreement bench runs one transistor transient of 3.38 ms at each corner, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window. Run alone on the machine at tt (``signoff sim`` of 65c8ba6) the transistor part took 486 CPU-s, about half of one modulator run. In the loaded CI run the whole bench at tt, block decks included, took 1290 CPU-s against 1562 CPU-s for the modulator run at tt.
 
-==========  ===========  ========  ==========
-input       transistors  model     difference
-==========  ===========  ========  ==========
-+0.3 V      0.74943      0.75006   0.00063
--0.25 V     0.29209      0.29176   0.00033
-+0.01 V     0.50841      0.50838   0.00003
-==========  ===========  ========  ==========
+==========  ===================  ===================  ===================
+input       tt: transistors,     slow: transistors,   fast: transistors,
+            model                model                model
+==========  ===================  ===================  ===================
++0.3 V      0.74943, 0.75006     0.74951, 0.75006     0.74933, 0.75007
+-0.25 V     0.29209, 0.29176     0.29203, 0.29176     0.29215, 0.29177
++0.01 V     0.50842, 0.50838     0.50837, 0.50837     0.50843, 0.50844
+==========  ===================  ===================  ===================
 
-The largest difference, 0.00063, is the ``model_agreement`` figure (agreement bench, tt). The slow and fast corners were not run.
+``model_agreement`` is the largest difference at each corner: 0.00063 at tt, 0.00055 at slow and 0.00074 at fast (ci), against at most 0.01.
 
 Decimator logic and flow
 ------------------------
@@ -754,7 +746,7 @@ Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the
    * - ``toggle_xor_for_xnor``
      - The shaping toggle in ks_clocks takes an xor2 for the xnor2, so the A-B mismatch is no longer shaped.
      - ``sndr``
-     - next mask 105, 59.5 dB at tt (model bench)
+     - next mask 105, 59.5 dB at tt (model bench on a patched copy of 65c8ba6)
    * - ``dac_unit_in_wrong_cap``
      - One p-side unit of DAC cap A is typed as cap B in the array map, so A keeps one unit and B gets three.
      - LVS of ``signoff/ks_integrator1.toml``

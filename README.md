@@ -18,38 +18,36 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 
 | run | command | commit |
 |---|---|---|
-| ci | `.ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations) | 3df0f7f |
-| model, agreement | `signoff sim signoff/klover_sigma.toml model` (or `agreement`) `--corner C --samples 0` | 65c8ba6 |
-| logic, flow | `signoff sim signoff/klover_sigma.toml logic` (or `flow`) | f567c60 |
+| ci | `.ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations) | e72f87c |
 
 The transistor benches run on the extracted first integrator (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads, and the circuits are the same at all three commits. The margin is the distance to the limit at the worst corner that the row judges.
 
 | figure (bench) | tt | slow | fast | limit | margin | source |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.34 dB | not run | 73.10 dB | at least 72 dB | 1.10 dB | model, 65c8ba6 |
-| the same against the stretch row | 73.34 dB | not run | 73.10 dB | at least 76 dB | missed by 2.90 dB | model, 65c8ba6 |
-| bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | not run | not run | at most 0.01 | 0.0094 at tt | transistors and model, 65c8ba6 |
-| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, 3df0f7f |
-| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, 3df0f7f |
-| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 | transistors, 3df0f7f |
-| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43.0 uA | transistors, 3df0f7f |
-| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.986 uA | transistors, 3df0f7f |
-| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us | transistors, 3df0f7f |
-| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms | extracted, 3df0f7f |
-| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB | extracted, 3df0f7f |
-| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB | extracted, 3df0f7f |
-| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg | extracted, 3df0f7f |
-| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg | extracted, 3df0f7f |
-| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg | schematic, 3df0f7f |
-| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg | schematic, 3df0f7f |
-| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 88.9 us | schematic, 3df0f7f |
-| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.233 uA | at least 0.5 uA | 0.733 uA | schematic, 3df0f7f |
-| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.446% | extracted, 3df0f7f |
-| DAC slot error (`slot_error`) | 0.00002% | 0.0001% | 0.00006% | at most 0.02% | 0.0199% | extracted, 3df0f7f |
-| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV | transistors, 3df0f7f |
-| decimator bench failures and unknown outputs after reset (`logic`) | 0 and 0 | | | 0 | 0 | Icarus, f567c60 |
-| routing DRC and antenna violations of the decimator (`flow`) | 0 | | | 0 | 0 | OpenROAD, f567c60 |
-| worst hold slack of the decimator, 5% derate (`flow`) | | 0.216 ns | 0.178 ns | at least 0 | 0.178 ns | OpenROAD, f567c60 |
+| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.34 dB | 73.88 dB | 73.10 dB | at least 72 dB | 1.10 dB | model, e72f87c |
+| the same against the stretch row | 73.34 dB | 73.88 dB | 73.10 dB | at least 76 dB | missed by 2.90 dB | model, e72f87c |
+| bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | 0.00055 | 0.00074 | at most 0.01 | 0.0093 | transistors and model, e72f87c |
+| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
+| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, e72f87c |
+| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
+| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43.0 uA | transistors, e72f87c |
+| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.986 uA | transistors, e72f87c |
+| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us | transistors, e72f87c |
+| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms | extracted, e72f87c |
+| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB | extracted, e72f87c |
+| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB | extracted, e72f87c |
+| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg | extracted, e72f87c |
+| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg | extracted, e72f87c |
+| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg | schematic, e72f87c |
+| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg | schematic, e72f87c |
+| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 88.9 us | schematic, e72f87c |
+| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.233 uA | at least 0.5 uA | 0.733 uA | schematic, e72f87c |
+| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.446% | extracted, e72f87c |
+| DAC slot error (`slot_error`) | 0.00001% | 0.00001% | 0.00006% | at most 0.02% | 0.0199% | extracted, e72f87c |
+| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV | transistors, e72f87c |
+| decimator bench failures and unknown outputs after reset (`logic`) | 0 and 0 | | | 0 | 0 | Icarus, e72f87c |
+| routing DRC and antenna violations of the decimator (`flow`) | 0 | | | 0 | 0 | OpenROAD, e72f87c |
+| worst hold slack of the decimator, 5% derate (`flow`) | | 0.216 ns | 0.178 ns | at least 0 | 0.178 ns | OpenROAD, e72f87c |
 
 The slow corner of the model bench and the slow and fast corners of the agreement bench have no figure yet. The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95. The datasheet also gives every project row, the model's parameters and non-idealities, and the planted faults.
 
@@ -73,7 +71,7 @@ ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the p
 
 ## Simulation time
 
-The CI run above took 20 minutes of wall time and 116 CPU-minutes of ngspice on 8 cores. Its six modulator runs took 850 to 1069 CPU-s each and its three wake-up runs 279 to 300 CPU-s. Run side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. On a two-core machine three times slower the whole run would exceed CI's 120 minutes. `doc/notes/modulator_cpu.rst` records the three attempts, and the row stands in `signoff/pending`.
+The CI run above (clean clone of e72f87c) took 50 minutes of wall time and 261 CPU-minutes of ngspice on 8 cores, while model runs and single benches of this release were running beside it on the same machine, which raised every CPU time. Its six modulator runs took 1020 to 1630 CPU-s each, its three wake-up runs 472 to 567 CPU-s, the agreement bench 1157 to 1407 CPU-s a corner (each within the modulator run of its corner), the model bench 310 to 327 CPU-s a corner, and the toggle fault 201 to 221 CPU-s a corner. Run alone side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. On a two-core machine the whole run would exceed CI's 120 minutes even at this machine's speed. `doc/notes/modulator_cpu.rst` records the three attempts, and the target stands in `signoff/pending`.
 
 ## Open items
 
@@ -103,6 +101,8 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
     make crossings    # the shortest bench of each block at the corner crossings, written to doc/crossings.rst
     make logic        # the decimator's self-checking Icarus bench, in build/logic
     make flow         # the decimator through the stock OpenROAD flow on sky130hd, in build/flow
+    make model-parameters  # the model bench at tt and fast, its parameter sets copied to doc/
+    make model-runs   # long model runs on doc/model_parameters_fast.json, written to doc/model_runs.rst
 
 Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
@@ -112,11 +112,12 @@ Each of these targets installs the Python packages that it needs (`requirements.
 |---|---|
 | circuits/ | one subcircuit a file: ks_bias, ks_ota1, ks_integrator1, ks_ota2, ks_integrator2, ks_comparator, ks_clocks and the top level ks_modulator |
 | benches/ | ngspice decks run by signoff at each corner |
-| klover/ | measurement code (bit means, wake-up strobes, noise terms) and the coefficient script |
+| klover/ | measurement code (bit means, wake-up strobes, noise terms, SNDR), the command benches (noise, model, agreement, logic, flow), the model's runner and the coefficient script |
 | layout/ | the klayout.db script that draws ks_integrator1, and its plot script |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
 | rtl/ | the sinc3 decimator ks_decimator and its description |
+| model/ | the real-number SystemVerilog model of the modulator and its Icarus top |
 | tb/ | the decimator's testbench |
 | flow/ | the decimator's OpenROAD flow configuration, its constraints and the timing report script |
 | tests/ | unit tests, planted faults and test cases |
