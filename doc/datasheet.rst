@@ -729,7 +729,7 @@ The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. In the CI run (ci) signoff's faults check caught all three of ``klover_sigma.toml`` and the one of ``ks_integrator1.toml``. The figures in the last column come from the patches applied by hand to a copy of the tree, as the runs table says.
 
 .. list-table::
    :header-rows: 1
@@ -768,12 +768,11 @@ Open items
    * - Item
      - Status
    * - ``sndr_stretch``
-     - The 76 dB stretch row is missed on the model, 73.34 dB at tt and 73.10 dB at fast. The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
+     - The 76 dB stretch row is missed on the model, 73.34 dB at tt, 73.88 dB at slow and 73.10 dB at fast (ci). The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
    * - ``target_ota1_swing``
      - With the outputs at 0.9 ± 0.25 V a side every device of OTA1's output stack keeps at least 15 mV above its vdsat at slow and fast. The architecture asked for 0.35 to 1.25 V a side.
    * - ``target_modulator_cpu``
-     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``.
+     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``. The CI run took 261 CPU-minutes of ngspice on a loaded 8-core machine, so CI does not fit its 120 minutes on two cores.
    * - ``target_integrator1_area``
      - The drawn ks_integrator1 covers 32,700 um2 against the 10,000 to 12,500 um2 estimated for 8.5 pF of MIM.
 
-The sndr row at slow and the agreement row at slow and fast have no figure yet. CI runs them with every other row.
