@@ -772,7 +772,7 @@ Open items
    * - ``target_ota1_swing``
      - With the outputs at 0.9 ± 0.25 V a side every device of OTA1's output stack keeps at least 15 mV above its vdsat at slow and fast. The architecture asked for 0.35 to 1.25 V a side.
    * - ``target_modulator_cpu``
-     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``. The CI run took 261 CPU-minutes of ngspice on a loaded 8-core machine, so CI does not fit its 120 minutes on two cores.
+     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``. The CI run took 261 CPU-minutes of ngspice on a loaded 8-core machine, and a second clean-clone run of 1dbd742 with nothing beside it took 189, about 95 minutes on two cores of this speed, so a machine 1.3 times slower misses CI's 120 minutes.
    * - ``target_integrator1_area``
      - The drawn ks_integrator1 covers 32,700 um2 against the 10,000 to 12,500 um2 estimated for 8.5 pF of MIM.
 

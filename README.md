@@ -71,7 +71,7 @@ ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the p
 
 ## Simulation time
 
-The CI run above (clean clone of e72f87c) took 50 minutes of wall time and 261 CPU-minutes of ngspice on 8 cores, while model runs and single benches of this release were running beside it on the same machine, which raised every CPU time. Its six modulator runs took 1020 to 1630 CPU-s each, its three wake-up runs 472 to 567 CPU-s, the agreement bench 1157 to 1407 CPU-s a corner (each within the modulator run of its corner), the model bench 310 to 327 CPU-s a corner, and the toggle fault 201 to 221 CPU-s a corner. Run alone side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. On a two-core machine the whole run would exceed CI's 120 minutes even at this machine's speed. `doc/notes/modulator_cpu.rst` records the three attempts, and the target stands in `signoff/pending`.
+The CI run above (clean clone of e72f87c) took 50 minutes of wall time and 261 CPU-minutes of ngspice on 8 cores, while model runs and single benches of this release were running beside it on the same machine, which raised every CPU time. Its six modulator runs took 1020 to 1630 CPU-s each, its three wake-up runs 472 to 567 CPU-s, the agreement bench 1157 to 1407 CPU-s a corner (each within the modulator run of its corner), the model bench 310 to 327 CPU-s a corner, and the toggle fault 201 to 221 CPU-s a corner. Run alone side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. A second clean-clone run, of 1dbd742 (documents and the command benches' environment reading changed), with nothing else on the machine, gave the same figures in 38 minutes of wall time and 189 CPU-minutes of ngspice, with modulator runs of 889 to 1165 CPU-s and agreement runs of 870 to 992 CPU-s. On two cores of this speed that is about 95 minutes of ngspice alone, so a machine 1.3 times slower, or three times slower as machines here have been, would miss CI's 120 minutes. `doc/notes/modulator_cpu.rst` records the three attempts, and the target stands in `signoff/pending`.
 
 ## Open items
 
