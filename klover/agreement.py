@@ -85,9 +85,8 @@ def main():
         print(f"agreement: {error}", file=sys.stderr)
         return 2
     try:
-        block, _ = blocks.collect(header, netlist, folder / "blocks", temperature_c)
-        parameters = model_bench.model_parameters(block)
-        (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        parameters, _ = model_bench.extracted(header, netlist, folder / "blocks", temperature_c,
+                                              folder / "parameters.json")
         seed = json.loads(SEEDS_FILE.read_text())["runs"][0]
         modelled = model_means(parameters, folder / "model", seed)
 

@@ -11,6 +11,8 @@ from klover import deck, noise
 from klover.waveform import WaveformError, crossings, read_table, sample
 
 VREF_V = 0.6
+# v1 that benches/model_int2.sp holds at the input of integrator 2
+INT2_STEP_INPUT_V = 0.4
 SHAPING_COLUMNS = ("p1", "rst", "cycle_a", "y", "dap", "dan", "dbp", "dbn", "toggle")
 
 
@@ -68,7 +70,6 @@ def collect(header, netlist, folder, temperature_c):
     folder = Path(folder)
     text = Path(netlist).read_text()
     kelvin = temperature_c + 273.15
-    parameters, figures = {}, {}
 
     # capacitors: unit counts from the netlist, unit values and summing node from the noise deck
     filled, cs_count, ci_count = noise.build_deck(header, netlist)
@@ -96,7 +97,7 @@ def collect(header, netlist, folder, temperature_c):
     # large steps
     step1 = step_figures(deck.run(deck.fill("model_int1.sp", header, netlist), folder, "model_int1"),
                          (cs1 + 2 * cdac) * VREF_V / cint1)
-    step2 = step_figures(int2_log, (cs2 * 0.4 + cdac2 * VREF_V) / cint2)
+    step2 = step_figures(int2_log, (cs2 * INT2_STEP_INPUT_V + cdac2 * VREF_V) / cint2)
 
     # noise: per-sample sigmas of the two white terms and the in-band fit, all at the input
     frequency, density = noise.read_spectrum(folder / "noise_spectrum.dat")

@@ -32,6 +32,14 @@ def model_parameters(block):
     }
 
 
+def extracted(header, netlist, folder, temperature_c, saved):
+    """Block decks run in folder, the model's parameter set written to saved, and (set, block figures)."""
+    block, figures = blocks.collect(header, netlist, folder, temperature_c)
+    parameters = model_parameters(block)
+    Path(saved).write_text(json.dumps(parameters, indent=1) + "\n")
+    return parameters, figures
+
+
 def sndr(parameters, folder, records=RECORDS):
     seeds = json.loads(SEEDS_FILE.read_text())["runs"][:records]
     figures = []
@@ -50,9 +58,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 2
     try:
-        block, figures = blocks.collect(header, netlist, folder, temperature_c)
-        parameters = model_parameters(block)
-        (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+        parameters, figures = extracted(header, netlist, folder, temperature_c, folder / "parameters.json")
         total, each = sndr(parameters, folder)
     except (blocks.BlockError, deck.DeckError, blocks.noise.NoiseError, model.ModelError,
             spectrum.SpectrumError, blocks.WaveformError, OSError, ValueError) as error:
