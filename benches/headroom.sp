@@ -29,6 +29,14 @@ v2c cmc2 cmref2 0
 .control
 save v(vdd) v(x1.tail) v(x2.tail) @m.x1.xt1.msky130_fd_pr__pfet_01v8[vdsat] @m.x2.xt1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.x1.xsp1.msky130_fd_pr__nfet_01v8[id] @m.x1.xsp2.msky130_fd_pr__nfet_01v8[id] @m.x1.xsp3.msky130_fd_pr__nfet_01v8[id] @m.x1.xsp4.msky130_fd_pr__nfet_01v8[id] @m.x1.xsp5.msky130_fd_pr__nfet_01v8[id] @m.x1.xsp6.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn1.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn2.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn3.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn4.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn5.msky130_fd_pr__nfet_01v8[id] @m.x1.xsn6.msky130_fd_pr__nfet_01v8[id] @m.x1.xin1.msky130_fd_pr__pfet_01v8[id] @m.x1.xin2.msky130_fd_pr__pfet_01v8[id] @m.x1.xin3.msky130_fd_pr__pfet_01v8[id] @m.x1.xin4.msky130_fd_pr__pfet_01v8[id] @m.x1.xip1.msky130_fd_pr__pfet_01v8[id] @m.x1.xip2.msky130_fd_pr__pfet_01v8[id] @m.x1.xip3.msky130_fd_pr__pfet_01v8[id] @m.x1.xip4.msky130_fd_pr__pfet_01v8[id] @m.x2.xsp1.msky130_fd_pr__nfet_01v8[id] @m.x2.xsp2.msky130_fd_pr__nfet_01v8[id] @m.x2.xsp3.msky130_fd_pr__nfet_01v8[id] @m.x2.xsn1.msky130_fd_pr__nfet_01v8[id] @m.x2.xsn2.msky130_fd_pr__nfet_01v8[id] @m.x2.xsn3.msky130_fd_pr__nfet_01v8[id] @m.x2.xin1.msky130_fd_pr__pfet_01v8[id] @m.x2.xin2.msky130_fd_pr__pfet_01v8[id] @m.x2.xip1.msky130_fd_pr__pfet_01v8[id] @m.x2.xip2.msky130_fd_pr__pfet_01v8[id]
+
+* one unit of each bias-branch group
+save @m.x1.xbp1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xbp1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xf1.msky130_fd_pr__pfet_01v8[vds] @m.x1.xf1.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xpb.msky130_fd_pr__pfet_01v8[vds] @m.x1.xpb.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.x1.xbn1.msky130_fd_pr__nfet_01v8[vds] @m.x1.xbn1.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xdn.msky130_fd_pr__nfet_01v8[vds] @m.x1.xdn.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xdl.msky130_fd_pr__pfet_01v8[vds] @m.x1.xdl.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.x1.xnl.msky130_fd_pr__nfet_01v8[vds] @m.x1.xnl.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xde.msky130_fd_pr__pfet_01v8[vds] @m.x1.xde.msky130_fd_pr__pfet_01v8[vdsat] @m.x1.xne.msky130_fd_pr__nfet_01v8[vds] @m.x1.xne.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.x2.xbp1.msky130_fd_pr__pfet_01v8[vds] @m.x2.xbp1.msky130_fd_pr__pfet_01v8[vdsat] @m.x2.xf1.msky130_fd_pr__pfet_01v8[vds] @m.x2.xf1.msky130_fd_pr__pfet_01v8[vdsat] @m.x2.xpb.msky130_fd_pr__pfet_01v8[vds] @m.x2.xpb.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.x2.xbn1.msky130_fd_pr__nfet_01v8[vds] @m.x2.xbn1.msky130_fd_pr__nfet_01v8[vdsat] @m.x2.xdn.msky130_fd_pr__nfet_01v8[vds] @m.x2.xdn.msky130_fd_pr__nfet_01v8[vdsat] @m.x2.xdl.msky130_fd_pr__pfet_01v8[vds] @m.x2.xdl.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.x2.xnl.msky130_fd_pr__nfet_01v8[vds] @m.x2.xnl.msky130_fd_pr__nfet_01v8[vdsat] @m.x2.xde.msky130_fd_pr__pfet_01v8[vds] @m.x2.xde.msky130_fd_pr__pfet_01v8[vdsat] @m.x2.xne.msky130_fd_pr__nfet_01v8[vds] @m.x2.xne.msky130_fd_pr__nfet_01v8[vdsat]
 dc vshift -0.15 0.15 0.15
 let margin1 = v(vdd) - v(x1.tail) - @m.x1.xt1.msky130_fd_pr__pfet_01v8[vdsat]
 let margin2 = v(vdd) - v(x2.tail) - @m.x2.xt1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -51,6 +59,51 @@ let branch2 = min(sink2p - pair2p, sink2n - pair2n)
 let ota1_branch_ua = vecmin(branch1) * 1e6
 let ota2_branch_ua = vecmin(branch2) * 1e6
 print ota1_branch_ua ota2_branch_ua
+
+* bias branches
+let ota1_reference_margin_v = vecmin(abs(@m.x1.xbp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xbp1.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota1_feed_margin_v = vecmin(abs(@m.x1.xf1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xf1.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota1_cascode_feed_margin_v = vecmin(abs(@m.x1.xpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xpb.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota1_sink_reference_margin_v = vecmin(abs(@m.x1.xbn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xbn1.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota1_cascode_diode_margin_v = vecmin(abs(@m.x1.xdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xdn.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota1_replica_margin_v = vecmin(abs(@m.x1.xdl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xdl.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota1_replica_sink_margin_v = vecmin(abs(@m.x1.xnl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xnl.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota1_pmos_cascode_diode_margin_v = vecmin(abs(@m.x1.xde.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xde.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota1_pmos_cascode_sink_margin_v = vecmin(abs(@m.x1.xne.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x1.xne.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota2_reference_margin_v = vecmin(abs(@m.x2.xbp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xbp1.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota2_feed_margin_v = vecmin(abs(@m.x2.xf1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xf1.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota2_cascode_feed_margin_v = vecmin(abs(@m.x2.xpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xpb.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota2_sink_reference_margin_v = vecmin(abs(@m.x2.xbn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xbn1.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota2_cascode_diode_margin_v = vecmin(abs(@m.x2.xdn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xdn.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota2_replica_margin_v = vecmin(abs(@m.x2.xdl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xdl.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota2_replica_sink_margin_v = vecmin(abs(@m.x2.xnl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xnl.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota2_pmos_cascode_diode_margin_v = vecmin(abs(@m.x2.xde.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xde.msky130_fd_pr__pfet_01v8[vdsat]))
+let ota2_pmos_cascode_sink_margin_v = vecmin(abs(@m.x2.xne.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x2.xne.msky130_fd_pr__nfet_01v8[vdsat]))
+let ota1_margins = vector(9)
+let ota1_margins[0] = ota1_reference_margin_v
+let ota1_margins[1] = ota1_feed_margin_v
+let ota1_margins[2] = ota1_cascode_feed_margin_v
+let ota1_margins[3] = ota1_sink_reference_margin_v
+let ota1_margins[4] = ota1_cascode_diode_margin_v
+let ota1_margins[5] = ota1_replica_margin_v
+let ota1_margins[6] = ota1_replica_sink_margin_v
+let ota1_margins[7] = ota1_pmos_cascode_diode_margin_v
+let ota1_margins[8] = ota1_pmos_cascode_sink_margin_v
+let ota1_bias_margin_v = vecmin(ota1_margins)
+let ota2_margins = vector(9)
+let ota2_margins[0] = ota2_reference_margin_v
+let ota2_margins[1] = ota2_feed_margin_v
+let ota2_margins[2] = ota2_cascode_feed_margin_v
+let ota2_margins[3] = ota2_sink_reference_margin_v
+let ota2_margins[4] = ota2_cascode_diode_margin_v
+let ota2_margins[5] = ota2_replica_margin_v
+let ota2_margins[6] = ota2_replica_sink_margin_v
+let ota2_margins[7] = ota2_pmos_cascode_diode_margin_v
+let ota2_margins[8] = ota2_pmos_cascode_sink_margin_v
+let ota2_bias_margin_v = vecmin(ota2_margins)
+print ota1_reference_margin_v ota1_feed_margin_v ota1_cascode_feed_margin_v ota1_sink_reference_margin_v ota1_cascode_diode_margin_v ota1_replica_margin_v ota1_replica_sink_margin_v ota1_pmos_cascode_diode_margin_v ota1_pmos_cascode_sink_margin_v
+print ota2_reference_margin_v ota2_feed_margin_v ota2_cascode_feed_margin_v ota2_sink_reference_margin_v ota2_cascode_diode_margin_v ota2_replica_margin_v ota2_replica_sink_margin_v ota2_pmos_cascode_diode_margin_v ota2_pmos_cascode_sink_margin_v
+print ota1_bias_margin_v ota2_bias_margin_v
 rusage time accept traniter
 .endc
 

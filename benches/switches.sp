@@ -17,13 +17,13 @@ xsp a1 0 b1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 vs1 vtg a1 0
 vs2 b1 vtg 1m
 
-* gate of integrator 2 and of the cmfb output side, 1/0.15
+* gate of integrator 2, of the cmfb output side and of integrator 1's refresh caps, 1/0.15
 xmn a2 vdd b2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp a2 0 b2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vm1 vtg a2 0
 vm2 b2 vtg 1m
 
-* cmfb control side, 0.42/0.15
+* integrator 2's refresh caps, 0.42/0.15
 xcn a3 vdd b3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcp a3 0 b3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vc1 vtg a3 0
@@ -51,10 +51,11 @@ let vcmi_nmos_ron_max_kohm = vecmax(1e-3 / abs(i(vt1))) / 1e3
 let vrefn_nmos_ron_max_kohm = vecmax(1e-3 / abs(i(vr1))) / 1e3
 let vrefp_pmos_ron_max_kohm = vecmax(1e-3 / abs(i(vp1))) / 1e3
 
-* each against the largest capacitor it serves in a 7.8 us phase
+* each against the largest capacitor it serves in a 7.8 us phase: Cs1 1 pF, Cs2 0.4 pF (above integrator 1's
+* 0.25 pF refresh caps), integrator 2's 0.1 pF refresh caps, Cs1 with both DAC caps on the top plate, one DAC cap
 let tau_us = vector(6)
 let tau_us[0] = sampling_tg_ron_max_kohm * 1e3 * 1.0e-12 * 1e6
-let tau_us[1] = small_tg_ron_max_kohm * 1e3 * 0.3e-12 * 1e6
+let tau_us[1] = small_tg_ron_max_kohm * 1e3 * 0.4e-12 * 1e6
 let tau_us[2] = minimum_tg_ron_max_kohm * 1e3 * 0.1e-12 * 1e6
 let tau_us[3] = vcmi_nmos_ron_max_kohm * 1e3 * 2.0e-12 * 1e6
 let tau_us[4] = vrefn_nmos_ron_max_kohm * 1e3 * 0.5e-12 * 1e6

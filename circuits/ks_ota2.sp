@@ -54,8 +54,7 @@ XCN OUTN vbn2 foldn VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * load replica (CMREF) and pmos cascode bias
 XDL CMREF CMREF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load replica 1/16
 XNL CMREF nref srcl VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 1/8, 0.125 uA
-XDE1 mide vbp2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two 0.42/16 in series act as 0.42/32, the longest bin is 20
-XDE2 vbp2 vbp2 mide VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.42/16
+XDE vbp2 vbp2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/16, the current density of OTA1's 4/16, so vbp2 stays high enough that XNE is saturated at slow
 XNE vbp2 nref srcl VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit 1/8, 0.125 uA
 XRL srcl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=860 ; 800 kOhm for 0.25 uA
 

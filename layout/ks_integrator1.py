@@ -313,7 +313,7 @@ CHAINS = [  # width, nmos stripes, nmos gates, pmos stripes, pmos gates
     (4.0, ["lbp", "VCM", "OUTP"], ["I1", "RST"], ["lbp", "VCM", "OUTP"], ["I1B", "RSTB"]),
     (1.0, ["OUTP", "rop", "VCM"], ["P2", "P1"], ["OUTP", "rop", "VCM"], ["P2B", "P1B"]),
     (0.42, ["rop", "VCM"], ["RST"], ["rop", "VCM"], ["RSTB"]),
-    (0.42, ["cmc", "rcp", "cmref", "rcp"], ["P2", "P1", "RST"], ["cmc", "rcp", "cmref", "rcp"], ["P2B", "P1B", "RSTB"]),
+    (1.0, ["cmc", "rcp", "cmref", "rcp"], ["P2", "P1", "RST"], ["cmc", "rcp", "cmref", "rcp"], ["P2B", "P1B", "RSTB"]),
 ]
 CENTRE = (0.42, ["cmc", "cmref"], ["RST"], ["cmc", "cmref"], ["RSTB"])
 N_SIDE = dict(topp="topn", sump="sumn", INP="INN", lsp="lsn", lap="lan", lbp="lbn", OUTP="OUTN", rop="ron",
