@@ -28,12 +28,15 @@ first from a held copy of y[2k], which kept the caps bottom-plate sampled but no
 holds the select of the first cap from A,P1 to the end of B,P1, as the next section records. ks_integrator1 was not
 changed for either.
 
-Minimum refresh switch on the output side
+Refresh switches too small for their caps
 -----------------------------------------
 
 With 0.42/0.15 gates between the outputs and the refresh caps, a transient with full DAC steps at tt gave an
-integrator gain 0.14% high. With 1/0.15 gates it is 0.03% high at tt. The control side keeps minimum gates, because
-their charge goes into cmc.
+integrator gain 0.14% high, and 1/0.15 gates bring it to 0.03%. The control-side gates between the 0.25 pF refresh
+caps and cmc or CMREF were first minimum size as well. At slow a minimum transmission gate reaches 1.9 MOhm near
+0.9 V, so Ron C was 0.48 us, 6.1% of the phase against the fifteenth that the switches are sized for, while the
+switches bench timed it on 0.1 pF. Every refresh gate of integrator 1 is now 1/0.15, and the largest Ron C at slow is
+that of integrator 2's sampling gates on Cs2 (0.4 pF), 2.75% of the phase (``switches``, ``switch_settling``).
 
 Slot error with the held select
 -------------------------------

@@ -84,7 +84,7 @@ flow/run.sh runs the PDK's stock OpenROAD-flow-scripts on sky130hd with flow/con
 | PD | false path, it reaches only the reset synchroniser |
 | outputs | 100 ns before the next rising edge, 20 fF |
 | derate | 0.95 early, 1.05 late |
-| corners | slow ss_n40C_1v60, fast ff_100C_1v95 |
+| corners | slow ss_n40C_1v28 (setup), fast ff_n40C_1v95 (hold) |
 | synthesis | SYNTH_ARGS = -noabc, slang front end |
 | seed and hold margin | OR_SEED = 7, HOLD_SLACK_MARGIN = 0.1 ns |
 | cores | NUM_CORES from the environment, 2 by default |
@@ -92,7 +92,9 @@ flow/run.sh runs the PDK's stock OpenROAD-flow-scripts on sky130hd with flow/con
 | figure | slow | fast |
 |---|---|---|
 | routing DRC and antenna violations | 0 | |
-| worst setup slack | 7762.48 ns | 7762.69 ns |
-| worst hold slack | 0.216 ns | 0.178 ns |
+| worst setup slack | 7759.39 ns | 7762.46 ns |
+| worst hold slack | 1.381 ns | 0.227 ns |
 
-The two Liberty views are the kit's nearest to the project's slow corner (-20 C, 1.62 V) and fast corner (85 C, 1.98 V), each on the far side of it. The worst hold figure is the removal check of the registers that the synchroniser releases. Synthesis gives 1419 cells and the placed design covers 14,408 um2 at 45% utilisation, large because synthesis runs without ABC. With NUM_CORES = 2 the flow and its two reports took 2.7 to 3.2 minutes of wall time and 4.2 to 5.0 CPU-minutes in three runs, which gave equal figures.
+The figures come from `python3 -m klover.flow build` on the commit that chose these views; the datasheet gives those of the CI run.
+
+Hold is repaired and timed at the kit's fastest view and setup at its slowest, each chosen by `python3 -m klover.liberty_views` on the synthesised netlist. It averages, over every timing arc of the cells that the netlist instantiates and weighted by their instance counts, the first entry of each delay table (fastest input slew, lightest load) and its middle entry. Hold paths are short and lightly loaded, so the fast view is the one with the smallest first-entry mean, ff_n40C_1v95 (60.7 ps against 62.8 ps for ff_100C_1v95). At mid-table the hot view is the faster (135.8 against 137.2 ps). The slow view is the one with the largest middle-entry mean, ss_n40C_1v28 (971 ps), below the macro's 1.62 V supply, so setup is timed with margin to spare. The ccsnoise copy of ff_n40C_1v95 holds the same delays and is not ranked. The worst hold figure is the removal check of the registers that the synchroniser releases. Synthesis gives 1419 cells and the placed design covers 14,408 um2 at 45% utilisation, large because synthesis runs without ABC. With NUM_CORES = 2 the flow and its two reports took 5.0 minutes of wall time in that run, beside other simulations on the machine.
