@@ -72,9 +72,10 @@ def collect(header, netlist, folder, temperature_c):
     kelvin = temperature_c + 273.15
 
     # capacitors: unit counts from the netlist, unit values and summing node from the noise deck
-    filled, cs_count, ci_count = noise.build_deck(header, netlist)
+    filled, counts = noise.build_deck(header, netlist)
+    cs_count, ci_count, _ = counts
     log = deck.run(filled, folder, "noise")
-    found = noise.figures(log, folder / "noise_spectrum.dat", cs_count, ci_count, temperature_c)
+    found = noise.figures(log, folder / "noise_spectrum.dat", counts, temperature_c)
     unit1 = abs(deck.printed(log, "cs_unit_f"))
     dac_count, _ = noise.unit_count(text, "ks_integrator1", "topp", "lap")
     cs1 = cs_count * unit1
@@ -122,7 +123,8 @@ def collect(header, netlist, folder, temperature_c):
         "shaping_cap_mask": cap_mask, "shaping_next_mask": next_mask,
     }
     figures = {"ktc_uvrms": found["ktc_uvrms"], "sampled_ota_uvrms": found["sampled_ota_uvrms"],
-               "inband_ota_uvrms": found["inband_ota_uvrms"], "ota1_gain_db": 20 * math.log10(loop1["gain"]),
+               "inband_ota_uvrms": found["inband_ota_uvrms"], "ota1_referral": found["referral"],
+               "top_parasitic_pf": found["top_parasitic_pf"], "ota1_gain_db": 20 * math.log10(loop1["gain"]),
                "ota2_gain_db": 20 * math.log10(loop2["gain"])}
     return parameters, figures
 

@@ -6,9 +6,15 @@ python3 -m klover.noise   (a signoff command bench: reads SIGNOFF_HEADER, SIGNOF
 ngspice has no periodic noise analysis, so the figure is an estimate in three terms:
 switch kT/C over both phases of Cs1 and the DAC caps (8 kT / Cs1 per slow sample), the
 OTA's wideband noise frozen at the end of each integration and folded into the band, and
-the OTA's in-band flicker and thermal noise. Both OTA terms are referred to the input by
-(Cs1 + Cdac + Cp) / Cs1. The integration-phase switches also appear in the .noise
-spectrum, so their noise is counted twice, which errs high.
+the OTA's in-band flicker and thermal noise. The integration-phase switches also appear in
+the .noise spectrum, so their noise is counted twice, which errs high.
+
+Both OTA terms are referred to the input by (Cs1 + 2 Cdac + C_top) / Cs1, the capacitance
+that the top-plate switches take on and off the summing node over Cs1. Charge that stays on
+the summing node in both phases (Cint1, the OTA's gates, the node's own wiring) moves only a
+first difference of the noise into Cint1 and does not count. The switched capacitance is the
+summing-node capacitance of the integration phase less that of the sampling phase, with the
+top plates held in the second, both from AC runs of the netlist (extracted where drawn).
 
 It also prints an SNDR budget for a -6 dBFS sine: the ideal SQNR of the loop gain that the
 netlist's unit counts give, power-summed with this noise estimate.
@@ -146,12 +152,18 @@ def sndr_budget(sqnr_db, thermal_vrms, level_dbfs=-6.0):
 
 
 def build_deck(header, netlist):
-    """benches/noise.sp for this corner, with the unit sizes of Cs1 and Cint1 read from the netlist."""
+    """benches/noise.sp for this corner and the unit counts of Cs1, Cint1 and both DAC caps."""
     text = Path(netlist).read_text()
     cs_count, cs_unit = unit_count(text, "ks_integrator1", "topp", "lsp")
     ci_count, ci_unit = unit_count(text, "ks_integrator1", "sump", "outp")
+    dac_count = 0
+    for plate in ("lap", "lbp"):
+        count, dac_unit = unit_count(text, "ks_integrator1", "topp", plate)
+        if dac_unit != cs_unit:
+            raise NoiseError(f"ks_integrator1: the DAC units on {plate} are not the units of Cs1")
+        dac_count += count
     units = {"cs_w": cs_unit[0], "cs_l": cs_unit[1], "ci_w": ci_unit[0], "ci_l": ci_unit[1]}
-    return deck.fill("noise.sp", header, netlist, units), cs_count, ci_count
+    return deck.fill("noise.sp", header, netlist, units), (cs_count, ci_count, dac_count)
 
 
 def read_spectrum(path):
@@ -164,17 +176,33 @@ def read_spectrum(path):
     return values[:, 0], values[:, 1]
 
 
-def figures(log, spectrum_path, cs_count, ci_count, temperature_c):
+def referral_factor(summing, held, cs1, cdac_total):
+    """(factor, C_top) from the summing-node capacitance of both phases, all in farads."""
+    switched = summing - held
+    top = switched - cs1 - cdac_total
+    # a top plate lighter than its capacitors by more than a few percent means a phase or a node is wrong
+    if cs1 <= 0 or cdac_total <= 0 or top < -0.05 * (cs1 + cdac_total):
+        raise NoiseError(f"the switched capacitance {switched:.4g} F does not hold Cs1 {cs1:.4g} F and the DAC caps "
+                         f"{cdac_total:.4g} F")
+    return switched / cs1, top
+
+
+def figures(log, spectrum_path, counts, temperature_c):
+    """The three terms and the referral, with counts = (Cs1 units, Cint1 units, units of both DAC caps)."""
+    cs_count, ci_count, dac_count = counts
     try:
         summing = abs(deck.printed(log, "summing_f"))
-        cs1 = cs_count * abs(deck.printed(log, "cs_unit_f"))
+        held = abs(deck.printed(log, "held_f"))
+        unit = abs(deck.printed(log, "cs_unit_f"))
         cint1 = ci_count * abs(deck.printed(log, "ci_unit_f"))
     except deck.DeckError as error:
         raise NoiseError(str(error)) from None
-    if not 0 < cint1 < summing:
-        raise NoiseError(f"the summing-node capacitance {summing:.3g} F is not above Cint1 {cint1:.3g} F")
+    cs1, cdac_total = cs_count * unit, dac_count * unit
+    if not 0 < cint1 < held < summing:
+        raise NoiseError(f"the summing-node capacitances {held:.4g} F (sampling) and {summing:.4g} F (integration) "
+                         f"are not in order above Cint1 {cint1:.4g} F")
     beta = cint1 / summing
-    referral = (summing - cint1) / cs1
+    referral, top = referral_factor(summing, held, cs1, cdac_total)
     frequency, density = read_spectrum(spectrum_path)
     terms = {
         "ktc_uvrms": ktc_term(cs1, temperature_c) * 1e6,
@@ -182,7 +210,8 @@ def figures(log, spectrum_path, cs_count, ci_count, temperature_c):
         "inband_ota_uvrms": inband_ota_term(frequency, density, beta, referral) * 1e6,
     }
     return {"input_noise_uvrms": total(*terms.values()), **terms,
-            "cs1_pf": cs1 * 1e12, "beta": beta, "referral": referral}
+            "cs1_pf": cs1 * 1e12, "dac_pf": cdac_total * 1e12, "top_parasitic_pf": top * 1e12,
+            "summing_pf": summing * 1e12, "held_pf": held * 1e12, "beta": beta, "referral": referral}
 
 
 def main():
@@ -193,9 +222,9 @@ def main():
         return 2
     spectrum = folder / "noise_spectrum.dat"
     try:
-        text, cs_count, ci_count = build_deck(header, netlist)
+        text, counts = build_deck(header, netlist)
         log = deck.run(text, folder, "noise")
-        values = figures(log, spectrum, cs_count, ci_count, temperature_c)
+        values = figures(log, spectrum, counts, temperature_c)
 
         # the estimate of SNDR that the model replaces
         gain = loop_gain(Path(netlist).read_text())

@@ -122,12 +122,34 @@ def test_figures_from_a_log_and_spectrum(tmp_path):
     frequency, density = spectrum(floor, 5e5, 40)
     path = tmp_path / "spectrum.dat"
     np.savetxt(path, np.column_stack([frequency, density]))
-    log = "summing_f = 4.5e-12\ncs_unit_f = 2.5e-13\nci_unit_f = 2.5e-13\n"
-    values = noise.figures(log, path, 4, 8, 27.0)
+    # 4 units of Cs1, 8 of Cint1 and 4 of the DAC caps switch 2.1 pF with 0.1 pF of top plate
+    log = "summing_f = 4.5e-12\nheld_f = 2.4e-12\ncs_unit_f = 2.5e-13\nci_unit_f = 2.5e-13\n"
+    values = noise.figures(log, path, (4, 8, 4), 27.0)
     assert values["beta"] == pytest.approx(2.0 / 4.5)
-    assert values["referral"] == pytest.approx(2.5)
-    assert values["cs1_pf"] == pytest.approx(1.0)
+    assert values["referral"] == pytest.approx(2.1)
+    assert values["top_parasitic_pf"] == pytest.approx(0.1)
+    assert values["cs1_pf"] == pytest.approx(1.0) and values["dac_pf"] == pytest.approx(1.0)
+    expected = noise.sampled_ota_term(frequency, density, 2.0 / 4.5, 2.1) * 1e6
+    assert values["sampled_ota_uvrms"] == pytest.approx(expected, rel=1e-12)
+    for missing in ("summing_f", "held_f", "cs_unit_f"):
+        with pytest.raises(noise.NoiseError):
+            noise.figures(log.replace(missing, "other"), path, (4, 8, 4), 27.0)
     with pytest.raises(noise.NoiseError):
-        noise.figures(log.replace("summing_f", "other"), path, 4, 8, 27.0)
+        noise.figures(log, tmp_path / "absent.dat", (4, 8, 4), 27.0)
+    # phases swapped, and a held capacitance below Cint1
     with pytest.raises(noise.NoiseError):
-        noise.figures(log, tmp_path / "absent.dat", 4, 8, 27.0)
+        noise.figures(log.replace("4.5e-12", "2.3e-12"), path, (4, 8, 4), 27.0)
+    with pytest.raises(noise.NoiseError):
+        noise.figures(log.replace("2.4e-12", "1.9e-12"), path, (4, 8, 4), 27.0)
+
+
+def test_referral_counts_only_the_switched_capacitance():
+    # the summing node's own 0.9 pF of gates and wiring stays out of the factor
+    factor, top = noise.referral_factor(4.5e-12, 2.4e-12, 1e-12, 1e-12)
+    assert factor == pytest.approx(2.1) and top == pytest.approx(0.1e-12)
+    assert abs(factor - (4.5e-12 - 2.0e-12) / 1e-12) > 0.3
+    # a switched capacitance short of the capacitors themselves is a wrong phase or node
+    with pytest.raises(noise.NoiseError):
+        noise.referral_factor(4.5e-12, 3.0e-12, 1e-12, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.referral_factor(4.5e-12, 2.4e-12, 1e-12, 0.0)
