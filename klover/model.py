@@ -21,7 +21,7 @@ MODEL_FOLDER = Path(__file__).resolve().parent.parent / "model"
 SOURCES = (MODEL_FOLDER / "ks_modulator_model.sv", MODEL_FOLDER / "ks_model_top.sv")
 PARAMETER_FILE = "ks_model_parameters.svh"
 RECORD_FILE = "record.txt"
-HEADER = "# start_ns bit cycle_a v1 running"
+HEADER = "# start_ns bit cycle_a v1 v2 running"
 CLOCK_PERIOD_NS = 15625.0
 PD_RELEASE_NS = 20000.0
 # seconds of vvp allowed per fast cycle before a run counts as hung; a record takes about 20 us a cycle
@@ -43,8 +43,8 @@ PARAMETERS = {
     "cdac2": (0.2, "pF"),
     "cint2": (0.8, "pF"),
     "cp2": (0.0, "pF, summing-node parasitic of integrator 2"),
-    "dac_mismatch": (0.0, "relative, A = Cdac (1 + d/2), B = Cdac (1 - d/2)"),
-    "shaping": (1, "1 for the A/B toggle, 0 for y[2k] always on cap A"),
+    "dac_mismatch": (0.0, "relative, A = Cdac (1 + d/2), B = Cdac (1 - d/2); zero unless mr is 2"),
+    "shaping": (1, "1 for the A/B toggle, 0 for y[2k] always on cap A; zero unless mr is 2"),
     "shaping_cap_mask": (6, "bit 2T + p0 set where y[2k] goes to cap B (T = 1: toggle names B, p = 1: a +1)"),
     "shaping_next_mask": (150, "bit 4T + 2p0 + p1 set where the toggle names cap B after the pair"),
     "ktc_sigma": (0.0, "V per slow sample, input-referred"),
@@ -113,7 +113,7 @@ class Sine:
 
 @dataclass(frozen=True)
 class Record:
-    """One fast cycle a row, from the first rising edge after PD falls."""
+    """One fast cycle a row, from the first rising edge after PD falls; v1 and v2 as they stand at its end."""
     start_ns: np.ndarray
     bits: np.ndarray
     cycle_a: np.ndarray
@@ -122,6 +122,7 @@ class Record:
     first_cycle_a: int
     v1_end_b: np.ndarray
     rate_ratio: int = 2
+    v2: np.ndarray = None
 
     def corrected_mean(self, start_slow, slow_count, a1=0.4, vref=PARAMETERS["vref"][0]):
         """Bit mean over slow cycles start_slow .. start_slow + slow_count - 1, corrected by the change of u1."""
@@ -196,16 +197,16 @@ def read_record(path, rate_ratio=2, wake_cycles=16):
     for number, line in enumerate(lines[1:-1], start=2):
         fields = line.split()
         try:
-            if len(fields) != 5:
+            if len(fields) != 6:
                 raise ValueError
-            row = (float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3]), int(fields[4]))
+            row = (float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3]), float(fields[4]), int(fields[5]))
         except ValueError:
             raise ModelError(f"{path}:{number}: garbled row {line!r}") from None
-        if row[1] not in (0, 1) or row[2] not in (0, 1) or row[4] not in (0, 1) or not math.isfinite(row[3]):
+        if row[1] not in (0, 1) or row[2] not in (0, 1) or row[5] not in (0, 1) or not all(map(math.isfinite, row[3:5])):
             raise ModelError(f"{path}:{number}: value out of range in {line!r}")
         rows.append(row)
-    table = np.array(rows, dtype=float).reshape(-1, 5)
-    running = table[:, 4].astype(int)
+    table = np.array(rows, dtype=float).reshape(-1, 6)
+    running = table[:, 5].astype(int)
     if int(ending[2]) != int(running.sum()):
         raise ModelError(f"{path} ends at {ending[2]} cycles but holds {int(running.sum())} running rows")
     awake = np.flatnonzero(running)
@@ -222,7 +223,8 @@ def read_record(path, rate_ratio=2, wake_cycles=16):
         raise ModelError(f"{path}: the first cycle after the wake is not a cycle A")
     ends = np.arange(first + rate_ratio - 1, len(table), rate_ratio)
     return Record(start_ns=table[:, 0], bits=table[:, 1].astype(int), cycle_a=cycle_a, v1=table[:, 3],
-                  running=running, first_cycle_a=first, v1_end_b=table[ends, 3], rate_ratio=rate_ratio)
+                  running=running, first_cycle_a=first, v1_end_b=table[ends, 3], rate_ratio=rate_ratio,
+                  v2=table[:, 4])
 
 
 def run(parameters, folder, *, stimulus, fast_cycles, seed, statistics=False):

@@ -82,7 +82,7 @@ module ks_model_top;
 
     record = $fopen(record_path, "w");
     if (record == 0) $fatal(1, "cannot write the record %s", record_path);
-    $fwrite(record, "# start_ns bit cycle_a v1 running\n");
+    $fwrite(record, "# start_ns bit cycle_a v1 v2 running\n");
     recorded = 0;
     fast_index = 0;
     seen_edge = 1'b0;
@@ -109,7 +109,7 @@ module ks_model_top;
   // one line a fast cycle, written at the edge that ends it
   always @(posedge CLK) begin
     if (seen_edge) begin
-      $fwrite(record, "%.1f %0d %0d %.12e %0d\n", cycle_start, BIT, CYCLE_A, V1, cycle_running);
+      $fwrite(record, "%.1f %0d %0d %.12e %.12e %0d\n", cycle_start, BIT, CYCLE_A, V1, V2, cycle_running);
       if (cycle_running) recorded = recorded + 1;
       if (recorded == cycles) begin
         $fwrite(record, "# end %0d\n", recorded);

@@ -155,6 +155,10 @@ module ks_modulator_model #(
     end
     if (WAKE_CYCLES % MR != 0)
       $fatal(1, "WAKE_CYCLES (%0d) must be a whole number of slow cycles of %0d fast cycles", WAKE_CYCLES, MR);
+    // the A/B pair exists only with two fast cycles a slow cycle
+    if (MR != 2 && (DAC_MISMATCH != 0.0 || SHAPING != 0))
+      $fatal(1, "DAC_MISMATCH (%g) and SHAPING (%0d) act only at MR = 2, not MR = %0d; set both to zero",
+             DAC_MISMATCH, SHAPING, MR);
     clear();
     BIT = 1'b0;
     CYCLE_A = 1'b1;

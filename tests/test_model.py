@@ -185,3 +185,13 @@ def test_bad_input_fails(tmp_path):
         model.run({}, tmp_path, stimulus=model.Steps(((5, 0.1), (5, 0.2))), fast_cycles=10, seed=1)
     with pytest.raises(model.ModelError):
         model.run({"wake_cycles": 15}, tmp_path, stimulus=model.Dc(0.0), fast_cycles=10, seed=1)
+
+
+@pytest.mark.parametrize("parameters", [{"dac_mismatch": 0.0054, "shaping": 0}, {"shaping": 1}])
+def test_pair_parameters_stop_a_model_of_another_ratio(tmp_path, parameters):
+    with pytest.raises(model.ModelError, match="MR = 2"):
+        model.run({"mr": 4} | parameters, tmp_path, stimulus=model.Dc(0.0), fast_cycles=8, seed=1)
+    # four DAC caps of a quarter of Cs1 each
+    record = model.run({"mr": 4, "shaping": 0, "cdac": 0.25}, tmp_path, stimulus=model.Dc(0.3), fast_cycles=4000,
+                       seed=1)
+    assert record.bits[record.first_cycle_a:].mean() == pytest.approx(0.75, abs=0.01)

@@ -79,11 +79,11 @@ def test_short_or_misaligned_record_fails():
         spectrum.pair_mean_sndr_db(record_of(alternating, np.tile([0, 1], 64000)))
 
 
-RECORD = """# start_ns bit cycle_a v1 running
-31251.0 0 1 0.0 0
-46876.0 0 0 0.0 0
-62501.0 1 1 0.0 1
-78126.0 0 0 1.5e-03 1
+RECORD = """# start_ns bit cycle_a v1 v2 running
+31251.0 0 1 0.0 0.0 0
+46876.0 0 0 0.0 0.0 0
+62501.0 1 1 0.0 -2.5e-02 1
+78126.0 0 0 1.5e-03 3.0e-02 1
 # end 2
 """
 
@@ -94,15 +94,18 @@ def test_record_is_read(tmp_path):
     record = model.read_record(path, wake_cycles=2)
     assert record.first_cycle_a == 2
     assert np.array_equal(record.bits, [0, 0, 1, 0]) and np.array_equal(record.v1_end_b, [1.5e-3])
+    assert np.array_equal(record.v2, [0.0, 0.0, -2.5e-2, 3.0e-2])
 
 
 @pytest.mark.parametrize("text", [
     RECORD.replace("# end 2\n", ""),
-    RECORD.replace("62501.0 1 1 0.0 1", "62501.0 1 1 nan 1"),
-    RECORD.replace("78126.0 0 0 1.5e-03 1", "78126.0 0 0 1.5e-03"),
+    RECORD.replace("62501.0 1 1 0.0 -2.5e-02 1", "62501.0 1 1 nan -2.5e-02 1"),
+    RECORD.replace("62501.0 1 1 0.0 -2.5e-02 1", "62501.0 1 1 0.0 inf 1"),
+    RECORD.replace("78126.0 0 0 1.5e-03 3.0e-02 1", "78126.0 0 0 1.5e-03 1"),
     RECORD.replace("78126.0 0 0", "78126.0 2 0"),
     RECORD.replace("# end 2", "# end 3"),
-    RECORD.replace("46876.0 0 0 0.0 0", "46876.0 0 0 0.0 1"),
+    RECORD.replace("46876.0 0 0 0.0 0.0 0", "46876.0 0 0 0.0 0.0 1"),
+    RECORD.replace("v1 v2 running", "v1 running"),
     RECORD.splitlines(keepends=True)[0],
     "",
 ])
