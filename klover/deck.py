@@ -11,12 +11,12 @@ class DeckError(RuntimeError):
     pass
 
 
-def fill(name, header, netlist, params=None):
+def fill(name, header, netlist, params=None, includes=()):
     """Text of benches/NAME with the corner's header and netlist in place of its own includes.
 
     An .include of the deck whose subcircuits the netlist already holds (extracted where a block is
     drawn) is dropped. Any other, such as the top level that joins the cells, is kept with its path
-    made absolute. Extra .param values go after the header."""
+    made absolute. Extra .param values go after the header, and extra files after the netlist."""
     path = BENCHES / name
     try:
         lines = path.read_text().splitlines()
@@ -38,7 +38,7 @@ def fill(name, header, netlist, params=None):
             raise DeckError(f"{path} includes {included}, which cannot be read") from None
         if not {cell.lower() for cell in cells} <= {cell.lower() for cell in defined}:
             body.append(f".include {included}")
-    head = [lines[0], f".include {header}", f".include {netlist}"]
+    head = [lines[0], f".include {header}", f".include {netlist}", *(f".include {Path(extra).resolve()}" for extra in includes)]
     if params:
         head.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     return "\n".join(head + body) + "\n"
