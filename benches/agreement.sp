@@ -35,9 +35,10 @@ CCYCLE cycle_a 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(inp) v(inn)
+save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n) v(inp) v(inn)
 run
 rusage time accept traniter
+wrdata agreement_v2.dat v(xmod.v2p) v(xmod.v2n)
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)
