@@ -108,15 +108,18 @@ def model_dynamics(record, opens=OPENS, window=WINDOW):
     return loop_figures(*(np.concatenate(values) for values in (v1, v2, v2_before)))
 
 
-def dynamics_difference(transistors, modelled):
-    """(figure, parts): the largest of the v1 rms and v2 step ratios less one, and of the v2 mean
-    difference in v2 steps of the transistors, as magnitudes."""
+def dynamics_difference(transistors, modelled, vref=measure.FULL_SCALE_V):
+    """(figure, parts): the v1 rms and v2 step of the model over those of the transistors less one,
+    and the difference of the v2 means over the reference; the figure is the largest magnitude.
+
+    The mean of v2 over a window moves with the phase of the loop's idle pattern, by up to about
+    half a step at one input, so it is taken against the reference and not against the step."""
     for name in ("v1_rms", "v2_step"):
         if not transistors[name] > 0:
             raise WaveformError(f"the transistors' {name} is {transistors[name]}, so nothing is compared")
     parts = {"v1_rms": modelled["v1_rms"] / transistors["v1_rms"] - 1,
              "v2_step": modelled["v2_step"] / transistors["v2_step"] - 1,
-             "v2_mean": (modelled["v2_mean"] - transistors["v2_mean"]) / transistors["v2_step"]}
+             "v2_mean": (modelled["v2_mean"] - transistors["v2_mean"]) / vref}
     return max(abs(part) for part in parts.values()), parts
 
 

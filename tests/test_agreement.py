@@ -85,7 +85,7 @@ def test_difference_catches_a_scale_and_a_sign():
 
     swapped = dict(v2_table, **{"v(xmod.v2p)": v2_table["v(xmod.v2n)"], "v(xmod.v2n)": v2_table["v(xmod.v2p)"]})
     _, parts = agreement.dynamics_difference(reference, agreement.transistor_dynamics(table, swapped, windows))
-    assert parts["v2_mean"] == pytest.approx(-2 * expected()["v2_mean"] / (2 * V2_SWING))
+    assert parts["v2_mean"] == pytest.approx(-2 * expected()["v2_mean"] / 0.6)
     assert parts["v2_step"] == pytest.approx(0.0, abs=1e-12)
 
     halved = agreement.transistor_dynamics(dict(table, v1=table["v1"] / 2), v2_table, windows)
