@@ -66,7 +66,7 @@ set num_threads=1
 ac lin 1 1k 1k
 let omega = 2 * pi * 1k
 let summing_f = imag(i(vysn) - i(vysp)) / omega
-* the top plates' sources take back what their couplings to the summing node carry
+* the top-plate sources count with the summing node, so a top plate's coupling to its own summing node cancels
 let held_f = imag(i(vzsn) + i(vztn) - i(vzsp) - i(vztp)) / omega
 let cs_unit_f = imag(-i(vunit)) / omega
 let ci_unit_f = imag(-i(vint)) / omega
