@@ -154,6 +154,12 @@ Each figure comes from one of the runs below. The transistor benches run on the 
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0
+   * - referral
+     - ``signoff sim signoff/klover_sigma.toml BENCH --corner tt`` and ``--corner slow,fast --samples 0 -j 1`` for the noise, referral and model benches, pinned to two cores
+     - 090b2cc
+   * - agreement
+     - ``signoff sim signoff/klover_sigma.toml agreement --corner slow,fast --samples 0 -j 1``; at tt the record of the same command on a tree whose decks and model equal 090b2cc, its figures worked out by the functions of 090b2cc
+     - 090b2cc
    * - faults
      - each patch of ``tests/faults/`` applied to a copy of the tree, then ``signoff sim signoff/klover_sigma.toml bias --corner tt,slow,fast --samples 0 -j 1``, ``python3 -m klover.logic build/logic``, or ``make layout`` and ``signoff run signoff/ks_integrator1.toml --only lvs``
      - 45358cb
@@ -174,20 +180,20 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - Source
    * - sndr
      - SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz
-     - 73.34 dB
-     - 73.88 dB
-     - 73.10 dB
+     - 73.80 dB
+     - 74.27 dB
+     - 73.27 dB
      - at least 72 dB
-     - 1.10 dB
-     - model, ci
+     - 1.27 dB
+     - model, referral
    * - noise
      - in-band input noise, 1 to 250 Hz, estimate
-     - 28.0 uVrms
-     - 24.8 uVrms
-     - 32.0 uVrms
+     - 25.8 uVrms
+     - 22.8 uVrms
+     - 29.5 uVrms
      - at most 40 uVrms
-     - 8.0 uVrms
-     - extracted, ci
+     - 10.5 uVrms
+     - extracted, referral
    * - bitstream_mean
      - bit mean, +0.3 V DC
      - 0.746
@@ -342,12 +348,12 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - OpenROAD, ci
    * - sndr_stretch
      - SNDR at -6 dBFS (stretch)
-     - 73.34 dB
-     - 73.88 dB
-     - 73.10 dB
+     - 73.80 dB
+     - 74.27 dB
+     - 73.27 dB
      - at least 76 dB
-     - missed by 2.90 dB
-     - model, ci
+     - missed by 2.73 dB
+     - model, referral
    * - offset
      - input offset, worst of 30 mismatch samples (stretch)
      - 2.93 mV
@@ -445,12 +451,20 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - schematic, blocks
    * - sndr_budget
      - ideal SQNR power-summed with the noise estimate
-     - 73.6 dB
-     - 74.0 dB
-     - 73.1 dB
+     - 73.84 dB
+     - 74.20 dB
+     - 73.39 dB
      - at least 73.0 dB
-     - 0.08 dB
-     - extracted, ci
+     - 0.39 dB
+     - extracted, referral
+   * - noise_referral
+     - shift of the input-referred DC transfer by a source in series with one OTA1 input, over the noise bench's factor times the source
+     - 0.9995
+     - 0.9985
+     - 0.9993
+     - 0.95 to 1.05
+     - 0.049
+     - extracted, referral
    * - ota1_branch_current
      - smallest OTA1 output branch current, 30 samples
      -
@@ -610,23 +624,34 @@ The ci run gave 312, 297 and 297 us for wake-up at tt, slow and fast.
 Noise and SNDR budget
 ---------------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise row is an estimate. The noise bench takes .noise of the extracted first integrator and computes three input-referred terms: switch kT/C over both phases of Cs1 and the DAC caps, OTA1's wideband noise sampled at the end of each integration, and OTA1's in-band noise. At fast they are 26.6, 12.1 and 13.0 uVrms, 32.0 uVrms together (ci).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise row is an estimate. The noise bench takes .noise of the extracted first integrator and computes three input-referred terms: switch kT/C over both phases of Cs1 and the DAC caps, OTA1's wideband noise sampled at the end of each integration, and OTA1's in-band noise. Both OTA terms are referred to the input by (Cs1 + 2 Cdac + C_top) / Cs1, the capacitance that the top-plate switches take on and off the summing node over Cs1. The noise deck measures it in both phases, and the referral bench confirms it with a DC source in series with one OTA1 input (``doc/notes/model.rst``).
 
-The model takes the same three terms from its block benches as a sigma per slow sample and a fitted in-band density. Over 1 to 250 Hz at a 32 kHz sample rate the tt set of the model bench corresponds to about 22.7 uVrms of kT/C, 10.1 uVrms of sampled OTA noise and 12.8 uVrms in band, 27.9 uVrms in total, against 28.0 uVrms from the noise bench at tt. These in-band figures are computed from the parameter set and were not simulated on their own.
+==========================  ============  ============  ============
+noise bench (referral)      tt            slow          fast
+==========================  ============  ============  ============
+switch kT/C                 22.76 uVrms   19.63 uVrms   26.58 uVrms
+OTA1 sampled wideband       7.52 uVrms    6.79 uVrms    8.72 uVrms
+OTA1 in band                9.49 uVrms    9.36 uVrms    9.36 uVrms
+total                       25.78 uVrms   22.78 uVrms   29.50 uVrms
+referral factor             2.118         2.104         2.135
+C_top                       0.118 pF      0.118 pF      0.118 pF
+==========================  ============  ============  ============
+
+The model takes the same three terms, referred by the same factor, from its block benches as a sigma per slow sample and a fitted in-band density.
 
 The SNDR budget (project row ``sndr_budget``) power-sums the ideal SQNR of the netlist's loop gain with the noise estimate of the corner. It stands beside the model's figure, which adds finite gain, settling, slew, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
 
 ======================================  =========  =========  =========
 SNDR at -6 dBFS                         tt         slow       fast
 ======================================  =========  =========  =========
-budget, estimate (ci)                   73.6 dB    74.0 dB    73.1 dB
-model, 4 records (ci)                   73.34 dB   73.88 dB   73.10 dB
+budget, estimate (referral)             73.84 dB   74.20 dB   73.39 dB
+model, 4 records (referral)             73.80 dB   74.27 dB   73.27 dB
 ======================================  =========  =========  =========
 
 Real-number model
 -----------------
 
-The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.73, 72.78, 73.21 and 73.73 dB.
+The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.68, 74.08, 73.21 and 74.32 dB (referral).
 
 .. list-table:: Parameters extracted at tt (ci)
    :header-rows: 1
@@ -660,12 +685,12 @@ The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one inte
      - 1.645 V
      - 1.376 V
    * - noise
-     - kT/C 182 uV and sampled OTA 80.8 uV per slow sample, 0.119 uV/sqrt(Hz) in band with a flicker corner of 2040 Hz
+     - kT/C 182 uV and sampled OTA 60.2 uV per slow sample, 0.0886 uV/sqrt(Hz) in band with a flicker corner of 2040 Hz (referral)
      - 249 uV per fast sample
 
 The comparator offset reads -0.05 mV at a resolution of 0.1 mV. The shaping table read from ks_clocks equals the rule (cap mask 6, next mask 150).
 
-The runs below are too long for CI and use the fast corner's extracted set (model-runs). Each figure other than the long record is the power mean of 8 records of 128000 fast cycles.
+The runs below are too long for CI and use the fast corner's extracted set (model-runs). Each figure other than the long record is the power mean of 8 records of 128000 fast cycles. That set (``doc/model_parameters_fast.json``) was extracted before the OTA terms were referred by the switched capacitance, so its two OTA1 noise terms are about 1.4 times the present ones (97.1 against 69.8 uV of sampled noise per slow sample), and the runs have not been repeated.
 
 =================================================  ===============
 run                                                SNDR at -6 dBFS
@@ -768,7 +793,7 @@ Open items
    * - Item
      - Status
    * - ``sndr_stretch``
-     - The 76 dB stretch row is missed on the model, 73.34 dB at tt, 73.88 dB at slow and 73.10 dB at fast (ci). The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
+     - The 76 dB stretch row is missed on the model, 73.80 dB at tt, 74.27 dB at slow and 73.27 dB at fast (referral). The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
    * - ``target_ota1_swing``
      - With the outputs at 0.9 ± 0.25 V a side every device of OTA1's output stack keeps at least 15 mV above its vdsat at slow and fast. The architecture asked for 0.35 to 1.25 V a side.
    * - ``target_modulator_cpu``

@@ -4,9 +4,9 @@ python3 -m klover.agreement   (a signoff command bench)
 
 Both means are corrected by the change of integrator 1's state across each window, so that
 only the converters and not their windows are compared. A corrected mean follows from the charge
-balance of integrator 1 alone, so the bench also compares the rms of v1 and v2 at their sampling
-instants in the same windows, which follow the loop's coefficients, the comparator's offset and
-integrator 2's settling."""
+balance of integrator 1 alone, so the bench also compares figures of the loop's dynamics in the same
+windows, read where integrator 2 and the comparator sample: the rms of v1, which follows a2 / b2, and
+the mean step and the mean of v2, which follow integrator 2's settling and the comparator's threshold."""
 import json
 import sys
 

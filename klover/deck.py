@@ -38,7 +38,8 @@ def fill(name, header, netlist, params=None, includes=()):
             raise DeckError(f"{path} includes {included}, which cannot be read") from None
         if not {cell.lower() for cell in cells} <= {cell.lower() for cell in defined}:
             body.append(f".include {included}")
-    head = [lines[0], f".include {header}", f".include {netlist}", *(f".include {Path(extra).resolve()}" for extra in includes)]
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+    head += [f".include {Path(extra).resolve()}" for extra in includes]
     if params:
         head.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     return "\n".join(head + body) + "\n"

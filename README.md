@@ -19,13 +19,15 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | run | command | commit |
 |---|---|---|
 | ci | `.ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations) | e72f87c |
+| referral | `signoff sim signoff/klover_sigma.toml BENCH` for the noise, referral and model benches at tt, slow and fast, pinned to two cores | 090b2cc |
+| agreement | `signoff sim signoff/klover_sigma.toml agreement` at slow and fast; at tt the record of the same command on a tree whose decks and model equal 090b2cc, worked out by the functions of 090b2cc | 090b2cc |
 
 The transistor benches run on the extracted first integrator (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads, and the circuits are the same at all three commits. The margin is the distance to the limit at the worst corner that the row judges.
 
 | figure (bench) | tt | slow | fast | limit | margin | source |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.34 dB | 73.88 dB | 73.10 dB | at least 72 dB | 1.10 dB | model, e72f87c |
-| the same against the stretch row | 73.34 dB | 73.88 dB | 73.10 dB | at least 76 dB | missed by 2.90 dB | model, e72f87c |
+| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.80 dB | 74.27 dB | 73.27 dB | at least 72 dB | 1.27 dB | model, 090b2cc |
+| the same against the stretch row | 73.80 dB | 74.27 dB | 73.27 dB | at least 76 dB | missed by 2.73 dB | model, 090b2cc |
 | bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | 0.00055 | 0.00074 | at most 0.01 | 0.0093 | transistors and model, e72f87c |
 | bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
 | the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, e72f87c |
@@ -33,8 +35,9 @@ The transistor benches run on the extracted first integrator (capacitance only) 
 | supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43.0 uA | transistors, e72f87c |
 | power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.986 uA | transistors, e72f87c |
 | wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us | transistors, e72f87c |
-| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 28.0 uVrms | 24.8 uVrms | 32.0 uVrms | at most 40 uVrms | 8.0 uVrms | extracted, e72f87c |
-| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.6 dB | 74.0 dB | 73.1 dB | at least 73.0 dB | 0.08 dB | extracted, e72f87c |
+| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 25.8 uVrms | 22.8 uVrms | 29.5 uVrms | at most 40 uVrms | 10.5 uVrms | extracted, 090b2cc |
+| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.84 dB | 74.20 dB | 73.39 dB | at least 73.0 dB | 0.39 dB | extracted, 090b2cc |
+| OTA1 noise referral, source in series over computed factor (`referral`, project row) | 0.9995 | 0.9985 | 0.9993 | 0.95 to 1.05 | 0.049 | extracted, 090b2cc |
 | OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB | extracted, e72f87c |
 | OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg | extracted, e72f87c |
 | integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg | extracted, e72f87c |
@@ -53,7 +56,7 @@ The slow corner of the model bench and the slow and fast corners of the agreemen
 
 The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
 
-The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 12.1 and 13.0 uVrms. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain. The model's figure stands beside it and adds finite gain, settling, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
+The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 8.7 and 9.4 uVrms. The OTA terms are referred to the input by (Cs1 + 2 Cdac + C_top) / Cs1, 2.10 to 2.13 with the drawn top plates, which the referral bench confirms within 0.2%. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain. The model's figure stands beside it and adds finite gain, settling, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
@@ -112,7 +115,7 @@ Each of these targets installs the Python packages that it needs (`requirements.
 |---|---|
 | circuits/ | one subcircuit a file: ks_bias, ks_ota1, ks_integrator1, ks_ota2, ks_integrator2, ks_comparator, ks_clocks and the top level ks_modulator |
 | benches/ | ngspice decks run by signoff at each corner |
-| klover/ | measurement code (bit means, wake-up strobes, noise terms, SNDR), the command benches (noise, model, agreement, logic, flow), the model's runner and the coefficient script |
+| klover/ | measurement code (bit means, wake-up strobes, noise terms, SNDR), the command benches (noise, referral, model, agreement, logic, flow), the model's runner and the coefficient script |
 | layout/ | the klayout.db script that draws ks_integrator1, and its plot script |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
