@@ -122,3 +122,13 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - minor
      - None in this release. The datasheet gives the decimator's area beside the drawn integrator's and says that the other analog blocks are not drawn.
      - ``flow`` (cell count and area in its log).
+   * - T3
+     - OTA1's noise was referred to the input by (C_summing - Cint1) / Cs1, which counts the OTA's gates and the summing-node wiring (2.97 at fast on the extracted layout). Charge that stays on the summing node in both phases moves only a first difference of the noise into Cint1.
+     - moderate, errs high
+     - The noise bench and the model refer both OTA terms by (Cs1 + 2 Cdac + C_top) / Cs1, measured as the summing-node capacitance of the integration phase less that of the sampling phase (2.10 to 2.13).
+     - ``referral`` puts a DC source in series with one OTA1 input of a copy of the extracted integrator and prints the measured over the computed factor (``noise_referral``, 0.95 to 1.05 at every corner). ``noise`` prints ``referral`` and ``top_parasitic_pf``, and ``tests/test_noise.py`` and ``tests/test_referral.py`` hold the known answers.
+   * - T4
+     - The agreement row compares corrected bit means, which any charge-conserving model reproduces: with Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model's means move by at most 5e-5. The model also ran the ideal DAC without a word when DAC mismatch or shaping was set at a rate ratio other than 2.
+     - serious
+     - The agreement bench also compares the rms of v1 and the mean step and mean of v2 at their sampling instants in the same windows. The model stops with a fatal error when DAC_MISMATCH or SHAPING is set with MR other than 2.
+     - ``agreement`` prints ``dynamics_difference`` (``model_dynamics``, at most 0.11 at every corner). ``tests/test_agreement.py`` fails each of the three model errors against the correct model, and ``tests/test_model.py`` holds the stop at MR = 4.

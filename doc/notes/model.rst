@@ -83,15 +83,15 @@ seeds 101 to 120 of the correct model, with tests/cases/model_typical.json and w
 every pair of seeds stayed within 0.076, while each model error gave at least the figures below (a one-off study with
 the functions of klover.agreement, not kept as a command):
 
-=================================  ======================  =======================
-model                              against the transistors  against the correct
-                                   at tt, 4 seeds           model, 20 x 20 seeds
-=================================  ======================  =======================
-correct                            0.0245 to 0.0258         0.076 at most
-Cs2 halved                         0.60                     0.56
-100 mV comparator offset           0.158                    0.150
-5 us OTA2 time constant            0.207                    0.188
-=================================  ======================  =======================
+=================================  ========================  =======================
+model                              against the transistors   against the correct
+                                   at tt, 4 seeds            model, 20 x 20 seeds
+=================================  ========================  =======================
+correct                            0.0245 to 0.0258          0.076 at most
+Cs2 halved                         0.60                      0.56
+100 mV comparator offset           0.158                     0.150
+5 us OTA2 time constant            0.207                     0.188
+=================================  ========================  =======================
 
 The transistor column uses the record of the agreement bench at tt (``signoff sim``), with the figures worked out by
 the functions of commit 090b2cc; the deck and the block decks of that run are those of the commit. tests/test_agreement.py
