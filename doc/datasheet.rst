@@ -249,7 +249,7 @@ The locked rows come first, then the project's own rows. Where a row judges one 
      - 0.00074
      - at most 0.01
      - 0.0093
-     - transistors and model, ci
+     - transistors and model, ci and agreement
    * - function_typical
      - bit mean, +0.3 V DC
      - 0.746
@@ -457,6 +457,14 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - at least 73.0 dB
      - 0.39 dB
      - extracted, referral
+   * - model_dynamics
+     - largest difference of the model's loop dynamics from the transistors' (rms of v1, mean step and mean of v2)
+     - 0.0245
+     - 0.0113
+     - 0.0365
+     - at most 0.11
+     - 0.074
+     - transistors and model, agreement
    * - noise_referral
      - shift of the input-referred DC transfer by a source in series with one OTA1 input, over the noise bench's factor times the source
      - 0.9995
@@ -742,7 +750,21 @@ input       tt: transistors,     slow: transistors,   fast: transistors,
 +0.01 V     0.50842, 0.50838     0.50837, 0.50837     0.50843, 0.50844
 ==========  ===================  ===================  ===================
 
-``model_agreement`` is the largest difference at each corner: 0.00063 at tt, 0.00055 at slow and 0.00074 at fast (ci), against at most 0.01.
+``model_agreement`` is the largest difference at each corner: 0.00063 at tt, 0.00055 at slow and 0.00074 at fast (ci, and the same in the agreement run), against at most 0.01.
+
+A corrected mean follows from integrator 1's charge balance alone, so the bench also compares the loop's dynamics in the same windows, read where integrator 2 and the comparator sample them: the rms of v1 and the mean step of v2 (model over transistors, less one) and the mean of v2 (difference over the 0.6 V reference). ``model_dynamics`` takes the largest magnitude of the three and allows 0.11. With Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model gives at least 0.56, 0.150 and 0.188 against the correct model, and 0.57, 0.158 and 0.203 against the transistor records of this run, while the correct model stays within 0.076 over 20 seeds (``doc/notes/model.rst``).
+
+==================================  ===================  ===================  ===================
+agreement run                       tt                   slow                 fast
+==================================  ===================  ===================  ===================
+rms of v1, transistors and model    145.2, 141.7 mV      141.8, 141.5 mV      147.8, 142.4 mV
+mean step of v2                     114.6, 115.1 mV      114.1, 115.1 mV      115.2, 114.7 mV
+mean of v2                          9.7, -4.4 mV         3.2, -3.6 mV         12.6, -1.6 mV
+``dynamics_difference``             0.0245               0.0113               0.0365
+transistor transient                718 CPU-s            889 CPU-s            594 CPU-s
+==================================  ===================  ===================  ===================
+
+The transient times are ngspice's analysis times with other jobs on the machine (59,255, 63,259 and 56,195 accepted timepoints).
 
 Decimator logic and flow
 ------------------------

@@ -29,6 +29,7 @@ The transistor benches run on the extracted first integrator (capacitance only) 
 | SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.80 dB | 74.27 dB | 73.27 dB | at least 72 dB | 1.27 dB | model, 090b2cc |
 | the same against the stretch row | 73.80 dB | 74.27 dB | 73.27 dB | at least 76 dB | missed by 2.73 dB | model, 090b2cc |
 | bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | 0.00055 | 0.00074 | at most 0.01 | 0.0093 | transistors and model, e72f87c |
+| loop dynamics, model against transistors (`agreement`, project row) | 0.0245 | 0.0113 | 0.0365 | at most 0.11 | 0.074 | transistors and model, 090b2cc |
 | bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
 | the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, e72f87c |
 | bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
@@ -52,7 +53,7 @@ The transistor benches run on the extracted first integrator (capacitance only) 
 | routing DRC and antenna violations of the decimator (`flow`) | 0 | | | 0 | 0 | OpenROAD, e72f87c |
 | worst hold slack of the decimator, 5% derate (`flow`) | | 0.216 ns | 0.178 ns | at least 0 | 0.178 ns | OpenROAD, e72f87c |
 
-The slow corner of the model bench and the slow and fast corners of the agreement bench have no figure yet. The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95. The datasheet also gives every project row, the model's parameters and non-idealities, and the planted faults.
+The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95. The datasheet also gives every project row, the model's parameters and non-idealities, and the planted faults.
 
 The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
 
