@@ -761,10 +761,8 @@ rms of v1, transistors and model    145.2, 141.7 mV      141.8, 141.5 mV      14
 mean step of v2                     114.6, 115.1 mV      114.1, 115.1 mV      115.2, 114.7 mV
 mean of v2                          9.7, -4.4 mV         3.2, -3.6 mV         12.6, -1.6 mV
 ``dynamics_difference``             0.0245               0.0113               0.0365
-transistor transient                718 CPU-s            889 CPU-s            594 CPU-s
+transistor transient                59,255 timepoints    63,259 timepoints    56,195 timepoints
 ==================================  ===================  ===================  ===================
-
-The transient times are ngspice's analysis times with other jobs on the machine (59,255, 63,259 and 56,195 accepted timepoints).
 
 Decimator logic and flow
 ------------------------
