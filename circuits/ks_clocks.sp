@@ -1,32 +1,60 @@
 .subckt ks_clocks VDD VSS CLK PD Y YB RST RSTB P1 P1B P1E P2 P2B P2E CMP S1 S1B S1E I1 I1B I1E
 + DAP DAPB DAN DANB DBP DBPB DBN DBNB D2P D2PB D2N D2NB BIT CYCLE_A
 
+* clock input
+* CLK reaches one inverter only, so an edge of up to 50 ns is squared before any latch, flip-flop or phase
+* gate sees it. Gates with unequal thresholds on a slow CLK edge made the early phases fall slowly enough
+* for both flag latches to be transparent together.
+xclock_n CLK VSS VSS VDD VDD clock_n sky130_fd_sc_hd__inv_1 ; small input load on CLK, drives one gate
+xclock clock_n VSS VSS VDD VDD clock sky130_fd_sc_hd__inv_1 ; second stage gives sub-ns edges from a 50 ns input
+
 * power-down synchroniser
+* The synchroniser is clocked only while RST is high. RST falls with the clock high, so the gated clock
+* ends on a falling edge and the flip-flops keep run until PD clears them.
 xpd_b PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_1 ; resets the synchroniser
-xsync1 CLK VDD pd_b VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtp_1 ; first stage, may go metastable on the release edge
-xsync2 CLK sync pd_b VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1 ; second stage, a whole clock period to resolve
+xsync_clock clock_n RSTB VSS VSS VDD VDD sync_clock sky130_fd_sc_hd__nor2_1 ; clock while RST is high, low once converting
+xsync1 sync_clock VDD pd_b VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtp_1 ; first stage, may go metastable on the release edge
+xsync2 sync_clock sync pd_b VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtp_1 ; second stage, a whole clock period to resolve
 xrun_b run VSS VSS VDD VDD run_b sky130_fd_sc_hd__inv_1 ; holds P2E off in power-down
-xclock_b CLK run VSS VSS VDD VDD clock_b sky130_fd_sc_hd__nand2_1 ; holds P1E off in power-down
+xclock_b clock run VSS VSS VDD VDD clock_b sky130_fd_sc_hd__nand2_1 ; holds P1E off in power-down
 
 * non-overlapping fast phases
-* The phases run from the end of power-down, through the wake count, so that the wake counter and the
-* cycle flags are latches on P1 and P2. RST holds every switch phase derived from them off until then.
-xp2e CLK run_b P1 VSS VSS VDD VDD P2E sky130_fd_sc_hd__nor3_1 ; starts only once P1, the last of the P1 group, is low, P1 on the fast input
-xp2b P2E VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_1 ; single pull-up into 80 fF gives P2E its lead
-xp2 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_4 ; fast edge into 80 fF, so the latches beside it see a short step
-xp1e clock_b P2 VSS VSS VDD VDD P1E sky130_fd_sc_hd__nor2_1 ; starts only once P2 is low, P2 on the fast input
-xp1b P1E VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_1 ; single pull-up into 80 fF gives P1E its lead
-xp1 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_4 ; fast edge into 80 fF, so the latches beside it see a short step
-xlow_half P1 CLK VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low and P1 fallen
+* Each main pair follows its early copy through an RC delay, which sets both the early lead and the
+* non-overlap to a few ns at every corner. The phases run from the end of power-down, through the wake
+* count, so that the wake counter and the cycle flags are latches on the phases. RST holds every switch
+* phase derived from them off until then.
+xp2e run_b clock P1 VSS VSS VDD VDD P2E sky130_fd_sc_hd__nor3_1 ; starts once P1, the last of the P1 group, is low; run_b at the supply end of the stack
+xp2_delay1 P2E p2_delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; three 36 kOhm segments and the 5 um MIM cap, about 3 ns at fast
+xp2_delay2 p2_delay1 p2_delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
+xp2_delay3 p2_delay2 p2_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
+xp2_delay_cap p2_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, far above the inverter input it loads
+xp2b p2_delayed VSS VSS VDD VDD P2B sky130_fd_sc_hd__inv_2 ; squares the RC ramp into the switch load
+xp2 P2B VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_4 ; fast edge, so the latches on P2 see a short step
+xp1e clock_b P2 VSS VSS VDD VDD P1E sky130_fd_sc_hd__nor2_1 ; starts once P2, the last of the P2 group, is low
+xp1_delay1 P1E p1_delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; as the P2 delay
+xp1_delay2 p1_delay1 p1_delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
+xp1_delay3 p1_delay2 p1_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
+xp1_delay_cap p1_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF
+xp1b p1_delayed VSS VSS VDD VDD P1B sky130_fd_sc_hd__inv_2 ; squares the RC ramp into the switch load
+xp1 P1B VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_4 ; fast edge, so the latches on P1 see a short step
+xlow_half P1 clock VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low and P1 fallen
 xcmp RST low_half P2 VSS VSS VDD VDD CMP sky130_fd_sc_hd__nor3_1 ; rises once P2 is low, stays up through P1, drops before P2B can fall
-xp1_n P1 VSS VSS VDD VDD p1_n sky130_fd_sc_hd__inv_1 ; falls after P1 rises, rises after P1 falls
-xp1_late p1_n p1_n VSS VSS VDD VDD p1_late sky130_fd_sc_hd__nor2_1 ; series pull-up, rises well after P1 is up
+
+* delayed P1
+* p1_late rises about 1.5 ns after P1 and falls with it. It opens the reference selects after the
+* comparator has settled and clocks the cycle flag once P1 is fully up.
+xp1_slow1 P1 p1_slow1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; two 36 kOhm segments and the 4 um MIM cap
+xp1_slow2 p1_slow1 p1_slow VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
+xp1_slow_cap p1_slow VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
+xp1_late_n P1 p1_slow VSS VSS VDD VDD p1_late_n sky130_fd_sc_hd__nand2_1 ; falls once the slow copy is up, rises as soon as P1 falls
+xp1_late p1_late_n VSS VSS VDD VDD p1_late sky130_fd_sc_hd__inv_1 ; positive copy for the flag and the cap windows
 
 * cycle flags
-* CYCLE_A moves only once P1 is fully up, so the hold terms that pass from the flag to P1 at the
-* start of B,P1 cannot dip. The flags reset to the state before a cycle B and then toggle every cycle.
+* The flag pair is clocked by P1 and P2 alone, which the RC delays keep apart by a few ns. CYCLE_A moves
+* only once P1 is fully up, so the hold terms that pass from the flag to P1 at the start of B,P1 cannot
+* dip. The flags reset to the state before a cycle B and then toggle every cycle.
 xcycle next_b p1_late run VSS VSS VDD VDD cycle_b CYCLE_A sky130_fd_sc_hd__dlrbp_1 ; cycle flag, transparent late in P1
-xnext cycle_b P2E run VSS VSS VDD VDD next_a next_b sky130_fd_sc_hd__dlrbp_1 ; flag of the next P1, transparent while P2E is high, stable through P1
+xnext cycle_b P2 run VSS VSS VDD VDD next_a next_b sky130_fd_sc_hd__dlrbp_1 ; flag of the next P1, transparent while P2 is high, stable through P1
 
 * wake counter
 * Three more latch pairs divide the flags by eight. Each pair's windows are states of the pair below,
@@ -54,13 +82,13 @@ xs1 cycle_b P1B RST VSS VSS VDD VDD S1 sky130_fd_sc_hd__a21oi_1 ; spans A,P1 to 
 xs1b CYCLE_A P1 RSTB VSS VSS VDD VDD S1B sky130_fd_sc_hd__o21ai_1 ; complement from P1, so it follows S1
 xs1e CYCLE_A P1E RSTB VSS VSS VDD VDD S1E sky130_fd_sc_hd__o21a_1 ; early copy from P1E
 xi1 CYCLE_A RST P2B VSS VSS VDD VDD I1 sky130_fd_sc_hd__nor3_1 ; B,P2 only, follows P2B so it is off well before S1 turns on
-xi1b cycle_b RSTB P2 VSS VSS VDD VDD I1B sky130_fd_sc_hd__nand3_1 ; beside I1 rather than after it
-xi1e cycle_b RSTB P2E VSS VSS VDD VDD I1E sky130_fd_sc_hd__and3_1 ; early copy from P2E
+xi1b P2 cycle_b RSTB VSS VSS VDD VDD I1B sky130_fd_sc_hd__nand3_1 ; beside I1 rather than after it, P2 at the output end of the stack
+xi1e P2E cycle_b RSTB VSS VSS VDD VDD I1E sky130_fd_sc_hd__and3_1 ; early copy from P2E, P2E at the output end of the stack
 
 * integrator 2 selects
-xd2p RST YB p1_n VSS VSS VDD VDD D2P sky130_fd_sc_hd__nor3_1 ; y = +1, three-high pull-up delays it after P1
+xd2p RST YB p1_late_n VSS VSS VDD VDD D2P sky130_fd_sc_hd__nor3_1 ; y = +1, from the delayed P1
 xd2pb D2P VSS VSS VDD VDD D2PB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
-xd2n RST Y p1_n VSS VSS VDD VDD D2N sky130_fd_sc_hd__nor3_1 ; y = -1, three-high pull-up delays it after P1
+xd2n RST Y p1_late_n VSS VSS VDD VDD D2N sky130_fd_sc_hd__nor3_1 ; y = -1, from the delayed P1
 xd2nb D2N VSS VSS VDD VDD D2NB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
 
 * mismatch shaping
@@ -70,7 +98,7 @@ xd2nb D2N VSS VSS VDD VDD D2NB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos
 xfirst_gate P1 next_a VSS VSS VDD VDD first_gate sky130_fd_sc_hd__nand2_1 ; A,P1 only
 xfirst_next Y toggle VSS VSS VDD VDD first_next sky130_fd_sc_hd__xnor2_1 ; cap of y[2k] before it is held
 xfirst first_next first_gate VSS VSS VDD VDD first_on_a first_on_b sky130_fd_sc_hd__dlxbn_1 ; closes at the end of A,P1, long before y changes
-xtoggle_gate CYCLE_A CLK P2B VSS VSS VDD VDD toggle_gate sky130_fd_sc_hd__nor3_1 ; B,P2 up to the clock edge, before the next decision
+xtoggle_gate CYCLE_A clock P2B VSS VSS VDD VDD toggle_gate sky130_fd_sc_hd__nor3_1 ; B,P2 up to the clock edge, before the next decision
 xtoggle_next first_on_a Y VSS VSS VDD VDD toggle_next sky130_fd_sc_hd__xnor2_1 ; flips the toggle on an unequal pair
 xtoggle toggle_next toggle_gate RSTB VSS VSS VDD VDD toggle sky130_fd_sc_hd__dlrtp_1 ; names cap A from reset
 xfirst_bit first_on_a toggle VSS VSS VDD VDD first_bit sky130_fd_sc_hd__xnor2_1 ; y[2k], also while y[2k+1] is on Y
@@ -79,9 +107,9 @@ xfirst_bit_b first_bit VSS VSS VDD VDD first_bit_b sky130_fd_sc_hd__inv_1 ; comp
 * DAC cap selects
 * The cap of y[2k] is selected from A,P1 to the end of B,P1 through P1 or CYCLE_A, which changes only
 * inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls one gate after P1.
-xheld_window P1 CYCLE_A RSTB VSS VSS VDD VDD held_window_b sky130_fd_sc_hd__o21ai_1 ; low from A,P1 to the end of B,P1
-xsecond_a P1 next_b first_on_b RSTB VSS VSS VDD VDD second_a_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap A is second
-xsecond_b P1 next_b first_on_a RSTB VSS VSS VDD VDD second_b_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap B is second
+xheld_window p1_late CYCLE_A RSTB VSS VSS VDD VDD held_window_b sky130_fd_sc_hd__o21ai_1 ; low from the delayed A,P1 to the end of B,P1
+xsecond_a p1_late next_b first_on_b RSTB VSS VSS VDD VDD second_a_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap A is second
+xsecond_b p1_late next_b first_on_a RSTB VSS VSS VDD VDD second_b_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap B is second
 xdap first_bit_b first_on_b held_window_b YB second_a_b VSS VSS VDD VDD DAP sky130_fd_sc_hd__o32ai_1 ; cap A to +1, window on the inputs next to the output
 xdapb DAP VSS VSS VDD VDD DAPB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos half
 xdan first_bit first_on_b held_window_b Y second_a_b VSS VSS VDD VDD DAN sky130_fd_sc_hd__o32ai_1 ; cap A to -1
