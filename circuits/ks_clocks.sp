@@ -24,7 +24,7 @@ xclock_b clock run VSS VSS VDD VDD clock_b sky130_fd_sc_hd__nand2_1 ; holds P1E 
 * count, so that the wake counter and the cycle flags are latches on the phases. RST holds every switch
 * phase derived from them off until then.
 xp2e run_b clock P1 VSS VSS VDD VDD P2E sky130_fd_sc_hd__nor3_1 ; starts once P1, the last of the P1 group, is low; run_b at the supply end of the stack
-xp2_delay1 P2E p2_delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; three 36 kOhm segments and the 5 um MIM cap, about 3 ns at fast
+xp2_delay1 P2E p2_delay1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; three 36 kOhm segments into the 5 um MIM cap, about 4 ns at fast
 xp2_delay2 p2_delay1 p2_delay2 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
 xp2_delay3 p2_delay2 p2_delayed VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
 xp2_delay_cap p2_delayed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, far above the inverter input it loads
@@ -41,7 +41,7 @@ xlow_half P1 clock VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low 
 xcmp RST low_half P2 VSS VSS VDD VDD CMP sky130_fd_sc_hd__nor3_1 ; rises once P2 is low, stays up through P1, drops before P2B can fall
 
 * delayed P1
-* p1_late rises about 1.5 ns after P1 and falls with it. It opens the reference selects after the
+* p1_late rises 1.5 to 3 ns after P1 and falls two gates after it. It opens the reference selects after the
 * comparator has settled and clocks the cycle flag once P1 is fully up.
 xp1_slow1 P1 p1_slow1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; two 36 kOhm segments and the 4 um MIM cap
 xp1_slow2 p1_slow1 p1_slow VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment
@@ -50,8 +50,8 @@ xp1_late_n P1 p1_slow VSS VSS VDD VDD p1_late_n sky130_fd_sc_hd__nand2_1 ; falls
 xp1_late p1_late_n VSS VSS VDD VDD p1_late sky130_fd_sc_hd__inv_1 ; positive copy for the flag and the cap windows
 
 * cycle flags
-* The flag pair is clocked by P1 and P2 alone, which the RC delays keep apart by a few ns. CYCLE_A moves
-* only once P1 is fully up, so the hold terms that pass from the flag to P1 at the start of B,P1 cannot
+* The flag pair is clocked by the delayed P1 and by P2, which the RC delays keep apart by a few ns.
+* CYCLE_A moves only once P1 is fully up, so the hold terms that pass from the flag to P1 at the start of B,P1 cannot
 * dip. The flags reset to the state before a cycle B and then toggle every cycle.
 xcycle next_b p1_late run VSS VSS VDD VDD cycle_b CYCLE_A sky130_fd_sc_hd__dlrbp_1 ; cycle flag, transparent late in P1
 xnext cycle_b P2 run VSS VSS VDD VDD next_a next_b sky130_fd_sc_hd__dlrbp_1 ; flag of the next P1, transparent while P2 is high, stable through P1
@@ -105,8 +105,8 @@ xfirst_bit first_on_a toggle VSS VSS VDD VDD first_bit sky130_fd_sc_hd__xnor2_1 
 xfirst_bit_b first_bit VSS VSS VDD VDD first_bit_b sky130_fd_sc_hd__inv_1 ; complement for the other select
 
 * DAC cap selects
-* The cap of y[2k] is selected from A,P1 to the end of B,P1 through P1 or CYCLE_A, which changes only
-* inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls one gate after P1.
+* The cap of y[2k] is selected from A,P1 to the end of B,P1 through p1_late or CYCLE_A, which changes
+* only inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls three gates after P1.
 xheld_window p1_late CYCLE_A RSTB VSS VSS VDD VDD held_window_b sky130_fd_sc_hd__o21ai_1 ; low from the delayed A,P1 to the end of B,P1
 xsecond_a p1_late next_b first_on_b RSTB VSS VSS VDD VDD second_a_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap A is second
 xsecond_b p1_late next_b first_on_a RSTB VSS VSS VDD VDD second_b_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap B is second

@@ -1,112 +1,161 @@
 Clock block design notes
 ========================
 
-The phases come from a non-overlap chain in which each early copy starts only once the last signal of the other
-group (P1 or P2) is low, and each main phase follows its early copy through a single-pfet stage that gives the lead.
-Every state element is a latch whose gate is a phase window and whose input changes only while that latch is
-closed: the cycle flag pair, the wake counter and the three latches of the mismatch shaping. No edge-triggered cell
-holds state except the two-stage PD synchroniser. The figures below come from the clocks bench
-(``benches/clocks.sp``) unless a note names another deck.
+ks_clocks is a netlist of sky130_fd_sc_hd cells with three RC delays of kit resistors and MIM caps. It squares CLK,
+synchronises the release of PD, counts the 16 wake cycles, divides the clock into cycle A and cycle B, and makes the
+non-overlapping phases, the comparator clock, the reference selects and the DAC mismatch shaping. Every state element
+after the synchroniser is a latch whose gate is a phase window and whose input changes only while that latch is
+closed.
 
-Complement halves overlapped
+Clock input
+-----------
+
+CLK drives one inv_1 and nothing else, and a second inv_1 gives the internal clock sub-nanosecond edges from a CLK edge
+of up to 50 ns. No latch, flip-flop or phase gate sees CLK itself. ``doc/notes/clocks_slow_edges.rst`` describes the
+failure that this avoids.
+
+Power-down synchroniser
+-----------------------
+
+Two dfrtp flip-flops, reset by PD, give run two clock edges after PD falls. Their clock is the internal clock gated by
+RST, so they stop once the wake count ends. RST falls while the clock is high, so the gated clock ends on a falling
+edge and run holds until PD clears the flip-flops. While run is low, P1E and P2E are held off and every latch of the
+counter and the flags is reset.
+
+Fast phases
+-----------
+
+Each group (P1 and P2) has an early copy for the top-plate switches and a main pair (nmos and pmos gates) for the
+transmission gates. An early copy starts only once the main nmos phase of the other group is low. Its main pair follows
+it through an RC delay (three 36 kOhm res_high_po segments into a 5 um MIM cap) and an inv_2 that squares the ramp, and
+an inv_4 gives the nmos phase. The one delay gives both the early lead, when the early copy falls, and the non-overlap,
+when the other group's main pair turns on after it. A resistor and a MIM cap vary less over the corners than a gate
+delay, so the figures stay a few nanoseconds at fast without growing beyond about 12 ns at slow. The figures below
+are the clocks testbenches of commit 42cb544 at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - Loads
+     - tt
+     - slow
+     - fast
+     - Row
+   * - gap_ns
+     - modulator
+     - 5.84
+     - 8.92
+     - 4.25
+     - at least 1
+   * - early_ns
+     - modulator
+     - 5.50
+     - 9.16
+     - 3.79
+     - at least 0.5
+   * - delay_ns
+     - modulator
+     - 2.64
+     - 4.17
+     - 1.94
+     - at least 1
+   * - reference_lag_ns
+     - modulator
+     - 7.22
+     - 12.25
+     - 5.05
+     - at least 0.5
+   * - gap_ns
+     - heavier
+     - 7.26
+     - 11.50
+     - 5.24
+     - at least 1
+   * - early_ns
+     - heavier
+     - 5.67
+     - 9.62
+     - 3.83
+     - at least 0.5
+
+The integrator 1 phases are gates of the cycle flag and the P phases: S1 spans A,P1 to B,P1, I1 is B,P2, and S1E and
+I1E are their early copies from P1E and P2E. They inherit the lead and the non-overlap of the P phases less one gate.
+CMP rises once P2 is low, stays up through P1 and falls with it, so the comparator decides in the gap before P1.
+
+Delayed P1
+----------
+
+p1_late rises 1.5 to 3 ns after P1 (a second RC of two segments into a 4 um MIM cap, and a nand2 with P1) and falls two
+gates after P1. It opens the reference selects of both integrators, so every select rises after the comparator has had
+the whole gap and P1 to decide, and it clocks the cycle flag once P1 is fully up. Every select falls three gates after
+P1, which is an RC delay after the top-plate switch that it protects.
+
+Cycle flags and wake counter
 ----------------------------
 
-An early netlist built the phases from a chain of delay taps, with one signal of each pair made by an inverter behind
-the other (P1 behind P1B, P2B behind P2). The P1 pair therefore turned on with P1B, and the P2 pair turned off last
-with P2B. A 32-cycle run of ks_clocks alone at tt, with the loads of the clocks bench, showed P1B falling 1.24 ns after
-the start of the clock edge while P2B was still rising at 1.26 ns, so the pfet halves of the two transmission gates
-conducted together. The phases now come from a non-overlap chain in which each early copy starts only once the last
-signal of the other group (P1 or P2) is low, and gap_ns is taken from the last half of one pair to turn off to the
-first half of the other to turn on.
+The cycle flag is a latch transparent on p1_late and the next-cycle flag a latch transparent on P2, so the pair is
+clocked by one buffered phase pair whose windows are a few ns apart at every corner. CYCLE_A moves only once P1 is
+fully up, so the hold terms from the flag to P1 at the start of B,P1 (S1 and the held cap select) cannot dip. The flags
+reset to the state before a cycle B and toggle every cycle.
 
-S1 and I1 complements behind slow inverters
--------------------------------------------
+Three more latch pairs divide the flags by eight. The windows of each pair are states of the pair below and lie
+microseconds apart. The last change can happen only in the release window, with the clock high and both P1 and P2 low,
+so RST falls there, before the first cycle A, 16 cycles after the first clock edge that the synchroniser saw. RST holds
+every switch phase that is derived from the flags (S1, S1B, S1E, I1, I1B, I1E, CMP, the cap windows, D2P and D2N) off
+until then, while P1, P1E, P2 and P2E run through the wake count between nodes that the resets hold at one potential.
 
-With I1 made by an inverter driving 100 fF behind I1B, the same run at fast gave 0.54 ns between I1 turning off and
-S1 turning on. I1B and S1B are gates of their own beside I1 and S1, and I1 follows P2B rather than P2, so it turns
-off one stage earlier.
+Mismatch shaping and DAC selects
+--------------------------------
 
-CMP fell with P2B
------------------
+A toggle latch records which cap last took the +1 of an unequal pair. In A,P1 a latch transparent on first_gate (P1
+and the next-cycle flag) stores y[2k] xnor toggle, which names the cap of y[2k]. In B,P2 the toggle takes that value
+xnor y[2k+1], which changes it only after an unequal pair. The select of the cap for y[2k] rises in A,P1 and is held
+through A,P2 and B,P1 by the window p1_late or CYCLE_A, and the other cap's select rises in B,P1. Both fall at the end
+of B,P1, after S1E, so both caps are bottom-plate sampled (see the integrator 1 notes).
 
-CMP was first a nor3 of P2, P2E and RST, so it fell on the same P2E edge that pulls P2B down, and at fast it led P2B
-by only 0.06 ns. CMP now falls one gate after P1 once the clock is low.
+Kit latches in long steps
+-------------------------
 
-Cap selects raced the steering gate
------------------------------------
+ngspice estimates its step error from device charge, so a kit cell's small internal nodes can change state inside one
+long step. With toggle flip-flops at reltol 1e-3 the shaping flop took its D input on 18 of 18 falling edges, and a
+latch counter on a one-gate non-overlap pair miscounted. For this reason no toggle flip-flop is used, every latch
+input changes only while the latch is closed, and the latches of the flags and the counter sit on phase windows that
+are nanoseconds apart. The same effect makes a straight 50 ns CLK ramp flip the synchroniser in simulation (see the
+slow-edge note), which the slow-edge testbench avoids by building the ramp from short steps.
 
-The cap selects were first nor3 gates of the delayed P1, the bit and a steering XOR that moved after the cycle flag,
-and at fast the XOR settled only 0.33 ns before the delayed P1 started. The data inputs of the selects now come from
-latches that are transparent in A,P1 (first_on_a) and from the comparator, and the windows open on P1, so no data
-input moves after its window opens except through the comparator.
+Testbenches
+-----------
 
-DAC cap of cycle A charged while its top plate was held
--------------------------------------------------------
+The three clocks testbenches share one body (``benches/clocks_body.inc``): a comparator stand-in that sets Y after
+P2 falls from a 16-bit pattern, the wake count, the cap assignment against ``tests/cases/clocks_pattern.txt`` and the
+timing figures over the first 15 fast cycles after RST falls.
 
-In the first cut the cap that took y[2k] was charged in A,P1 and its reference switch opened at the end of A,P1 while
-S1E still held the shared top plate, so the switch's channel charge stayed in the sample (see the integrator 1
-notes). The next netlist charged both caps in B,P1 from a held copy of y[2k], which the specification does not allow.
-The select of the cap for y[2k] now rises in A,P1 and is held through A,P2 and B,P1 by the window P1 or CYCLE_A, and
-the other cap's select rises in B,P1. Both fall one gate after P1 at the end of B,P1, after S1E. The clocks bench
-times each cap on its own against S1E, so the held select counts in reference_lag_ns, and it fails a slow cycle in
-which the held select dips below 0.9 VDD (or its pmos half rises above 0.1 VDD) between the middles of A,P1 and B,P1.
+.. list-table::
+   :header-rows: 1
 
-Delay of the integrator 2 selects too short at fast
----------------------------------------------------
+   * - Testbench
+     - CLK edges (0 to 100%)
+     - Phase loads
+   * - ``benches/clocks.sp``
+     - 2 ns
+     - modulator loads (``benches/clocks_loads.inc``)
+   * - ``benches/clocks_heavy.sp``
+     - 2 ns
+     - 60 to 100 fF on every phase
+   * - ``benches/clocks_slow_edges.sp``
+     - 62.5 ns, 50 ns from 10 to 90%
+     - modulator loads
 
-With D2P and D2N as nor2 gates of the inverted P1 and the bit, delay_ns was 1.006 ns at fast against the 1 ns row.
-They are nor3 gates (RST on the third input), whose three-high pull-up gives 1.15 ns at fast.
+The modulator loads are the wiring of the extracted ks_integrator1 on each net (every capacitor on the net, couplings
+taken to ground) and one kit device of the summed gate width of every switch on the net in both integrators and the
+comparator, its source and drain at the level that the switch passes. Integrator 2 and the comparator are not drawn,
+so their wiring is the estimate inside ks_clocks.
 
-Toggle flops flipped at reltol 1e-3
------------------------------------
-
-With the configuration's options at reltol=1e-3, the first-cut netlist gave assignment_errors = 2 and a negative
-reference_lag at tt, 7 errors at fast, and wake_cycles = 7 at slow. The shaping flop and the wake counter's flops are
-toggles, so their D differs from Q at every non-capturing edge. ngspice accepted steps of 0.4 to 0.8 ns across those
-edges (its error estimate scales with the current of the jump itself), and inside one step Newton settled on the
-state in which the flop was transparent: the shaping flop took D on every falling clock edge. A dfrbp toggle clocked
-through a nand2 and an inverter did the same on 18 of 18 falling edges at tt and 1e-3 and on none at 1e-4, and
-dfrtn and dfrtp toggles, 30 to 100 fF on the clock nets and method=gear did not make it reliable. No logic race is
-involved, since the flops are correct at 1e-4 and in the cell's timing. Every state element is now a latch whose
-input changes only while it is closed, and the netlist holds no toggle flop.
-
-Latch counter on its own two-phase clock
-----------------------------------------
-
-A Gray-code counter of latch pairs clocked from a one-gate non-overlap pair made from CLK miscounted at 1e-3 at all
-three corners: with a gap of one gate delay, a single step held both gate edges. The counter and the cycle flags are
-therefore latches on the phase chain, whose gaps last over a nanosecond between edges of 80 fF nodes. The phases run
-from the end of power-down, through the 16 wake cycles, and RST holds every switch phase derived from them (S1, S1B,
-S1E, I1, I1B, I1E, CMP, D2P, D2N and the cap windows) off until it falls. Integrator 2 and both common-mode
-refreshes see P1, P1E, P2 and P2E switch between nodes that the resets hold at the same potential.
-
-RST fell while P2 was still on
-------------------------------
-
-The first release window was the clock high with P1 low, which opens at the clock edge, before P2 falls. RST then
-fell during the last wake P2 of a cycle B, so I1 could turn on for the rest of that phase, and the bench's counts of
-P2 edges after RST were shifted by one. The window also needs P2 low.
-
-Counter stage moved one cycle early
------------------------------------
-
-With the release window closing on p1_late, the same edge that moves the cycle flag and the first counter stage, the
-second stage's master could see the window and the new first-stage state in one step. At fast, 1e-3 and 3 ns clock
-edges the bench gave wake_cycles = 15. The window now closes on P1, a whole p1_late delay before the flags move.
-
-Flag pair missed a toggle at slow
----------------------------------
-
-At slow and 1e-3 the next-cycle flag, then transparent on P2, missed a toggle at one falling clock edge: in a 0.74 ns
-step in which P2 rose from 0.13 to 1.04 V, Newton kept the next flag and flipped the closed cycle flag instead, and
-the first cycle after RST came out as B. P2 and P1 are driven by inv_4, so their edges are short, and the next flag
-is transparent on P2E, whose edge comes before P2's. With inv_2 on P1 and P2 the counter never released RST at fast
-and 1e-3.
-
-Remaining sensitivity at reltol 1e-3
-------------------------------------
-
-The netlist meets every clock row at tt, slow and fast at reltol 1e-4 and 1e-3, and at 1e-3 also with 1 ns and 3 ns
-clock edges and with PD released 1.3 us later. The failures above show that at 1e-3 a kit latch can still end a long
-step in the wrong state when its neighbours switch inside the step, so a deck that changes the clock edges or the
-loads must check wake_cycles and assignment_errors again.
+Non-overlap is timed at half supply on both halves of each pair, which is earlier than the real threshold for every
+switch that a main pair drives. An early lead is timed from the early copy falling to the threshold of a top-plate
+nmos at VCMI to the first half of its pair leaving its rail by 10%, since the pair passes signals up to VREFP and starts
+to release charge at once. The reference lag is timed from the same top-plate threshold to each select reaching its
+own threshold. The testbench reads the three thresholds from diode-connected switches at 0.1 uA a square at that
+corner: 0.84, 0.91 and 0.76 V for the top-plate nmos at 0.17 V (VCMI at -20 C, its lowest), 1.34, 1.46 and 1.23 V for
+a reference nmos at VREFN, and 0.44, 0.28 and 0.63 V for a reference pmos at VREFP, at tt, slow and fast.
