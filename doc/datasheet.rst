@@ -148,6 +148,9 @@ Each figure comes from one of the runs below. The transistor benches run on the 
    * - blocks
      - ``signoff sim signoff/klover_sigma.toml headroom switches comparator clocks slot_error --corner tt,slow,fast --samples 0 -j 1``
      - 0683c81
+   * - clocks
+     - ``taskset -c 0,1 signoff sim signoff/klover_sigma.toml BENCH --corner CORNER --samples 0``, one run for each of clocks, clocks_heavy and clocks_slow_edges at tt, slow and fast
+     - 42cb544
    * - mismatch
      - ``signoff sim signoff/klover_sigma.toml headroom --corner fast --samples 30 -j 1``
      - 0683c81
@@ -500,37 +503,37 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - 46.6 ns
      - schematic, blocks
    * - clock_gap
-     - smallest non-overlap of P1 and P2, and of S1 and I1
-     - 2.23 ns
-     - 4.12 ns
-     - 1.55 ns
+     - smallest non-overlap of P1 and P2, and of S1 and I1, at half supply, modulator loads
+     - 5.84 ns
+     - 8.92 ns
+     - 4.25 ns
      - at least 1 ns
-     - 0.55 ns
-     - schematic, blocks
+     - 3.25 ns
+     - schematic, clocks
    * - clock_early
-     - smallest lead of an early copy
-     - 0.88 ns
-     - 1.49 ns
-     - 0.71 ns
+     - smallest lead of an early copy at the top-plate threshold, modulator loads
+     - 5.50 ns
+     - 9.16 ns
+     - 3.79 ns
      - at least 0.5 ns
-     - 0.21 ns
-     - schematic, blocks
+     - 3.29 ns
+     - schematic, clocks
    * - clock_delayed_p1
      - delay of every reference select after P1 rises
-     - 1.59 ns
-     - 2.94 ns
-     - 1.16 ns
+     - 2.64 ns
+     - 4.17 ns
+     - 1.94 ns
      - at least 1 ns
-     - 0.16 ns
-     - schematic, blocks
+     - 0.94 ns
+     - schematic, clocks
    * - reference_lag
-     - reference select off after its top-plate switch
-     - 0.90 ns
-     - 1.69 ns
-     - 0.67 ns
+     - reference select off at its threshold after its top-plate switch
+     - 7.22 ns
+     - 12.25 ns
+     - 5.05 ns
      - at least 0.5 ns
-     - 0.17 ns
-     - schematic, blocks
+     - 4.55 ns
+     - schematic, clocks
    * - wake_count
      - fast cycles from PD release to RST falling
      - 16
@@ -538,15 +541,47 @@ The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_
      - 16
      - exactly 16
      - 0
-     - schematic, blocks
+     - schematic, clocks
    * - dac_assignment
      - slow cycles whose cap selects differ from the shaping rule
      - 0
      - 0
      - 0
+     - at most 0
+     - 0
+     - schematic, clocks
+   * - clock_gap_heavy_loads
+     - clock_gap with 60 to 100 fF on every phase
+     - 7.26 ns
+     - 11.50 ns
+     - 5.24 ns
+     - at least 1 ns
+     - 4.24 ns
+     - schematic, clocks
+   * - clock_early_heavy_loads
+     - clock_early with 60 to 100 fF on every phase
+     - 5.67 ns
+     - 9.62 ns
+     - 3.83 ns
+     - at least 0.5 ns
+     - 3.33 ns
+     - schematic, clocks
+   * - slow_edge_wake_count
+     - wake_count with 50 ns CLK edges
+     - 16
+     - 16
+     - 16
+     - exactly 16
+     - 0
+     - schematic, clocks
+   * - slow_edge_assignment
+     - dac_assignment with 50 ns CLK edges
      - 0
      - 0
-     - schematic, blocks
+     - 0
+     - at most 0
+     - 0
+     - schematic, clocks
 
 The ci run met the four groups of modulator rows at every corner, and their figures were not kept with the run. The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above.
 
