@@ -1,6 +1,9 @@
 Klover-Sigma ks_clocks with the heavier phase loads: non-overlap, early lead, delayed P1 and reference lag
 .param period=15.625u
+
+* 64 kHz clock with 2 ns edges
 vclock clock_source 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+
 * switch and pin loads
 * the heavier set of the first bench, 60 to 100 fF on every phase beside the wiring estimates in ks_clocks
 crst RST 0 60f

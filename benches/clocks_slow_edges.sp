@@ -21,6 +21,7 @@ vclock13 clock_step12 clock_step13 pulse(0 {vdd/16} {period/2+12*edge/16} {edge/
 vclock14 clock_step13 clock_step14 pulse(0 {vdd/16} {period/2+13*edge/16} {edge/16} {edge/16} {period/2-edge/16} {period})
 vclock15 clock_step14 clock_step15 pulse(0 {vdd/16} {period/2+14*edge/16} {edge/16} {edge/16} {period/2-edge/16} {period})
 vclock16 clock_step15 0 pulse(0 {vdd/16} {period/2+15*edge/16} {edge/16} {edge/16} {period/2-edge/16} {period})
+
 .include clocks_loads.inc
 .include clocks_body.inc
 .end
