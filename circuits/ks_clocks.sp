@@ -106,7 +106,7 @@ xfirst_bit_b first_bit VSS VSS VDD VDD first_bit_b sky130_fd_sc_hd__inv_1 ; comp
 
 * DAC cap selects
 * The cap of y[2k] is selected from A,P1 to the end of B,P1 through p1_late or CYCLE_A, which changes
-* only inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls three gates after P1.
+* only inside P1. The other cap is selected in B,P1 from y[2k+1]. Every select falls four gates after P1.
 xheld_window p1_late CYCLE_A RSTB VSS VSS VDD VDD held_window_b sky130_fd_sc_hd__o21ai_1 ; low from the delayed A,P1 to the end of B,P1
 xsecond_a p1_late next_b first_on_b RSTB VSS VSS VDD VDD second_a_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap A is second
 xsecond_b p1_late next_b first_on_a RSTB VSS VSS VDD VDD second_b_b sky130_fd_sc_hd__nand4_1 ; B,P1 when cap B is second

@@ -88,8 +88,8 @@ Delayed P1
 
 p1_late rises 1.5 to 3 ns after P1 (a second RC of two segments into a 4 um MIM cap, and a nand2 with P1) and falls two
 gates after P1. It opens the reference selects of both integrators, so every select rises after the comparator has had
-the whole gap and P1 to decide, and it clocks the cycle flag once P1 is fully up. Every select falls three gates after
-P1, which is an RC delay after the top-plate switch that it protects.
+the whole gap and P1 to decide, and it clocks the cycle flag once P1 is fully up. The integrator 2 selects fall two
+gates and the cap selects four gates after P1, so an RC delay after the top-plate switch that they protect.
 
 Cycle flags and wake counter
 ----------------------------
