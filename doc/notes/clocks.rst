@@ -30,54 +30,8 @@ transmission gates. An early copy starts only once the main nmos phase of the ot
 it through an RC delay (three 36 kOhm res_high_po segments into a 5 um MIM cap) and an inv_2 that squares the ramp, and
 an inv_4 gives the nmos phase. The one delay gives both the early lead, when the early copy falls, and the non-overlap,
 when the other group's main pair turns on after it. A resistor and a MIM cap vary less over the corners than a gate
-delay, so the figures stay a few nanoseconds at fast without growing beyond about 12 ns at slow. The figures below
-are the clocks testbenches of commit 42cb544 at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (ns)
-     - Loads
-     - tt
-     - slow
-     - fast
-     - Row
-   * - gap_ns
-     - modulator
-     - 5.84
-     - 8.92
-     - 4.25
-     - at least 1
-   * - early_ns
-     - modulator
-     - 5.50
-     - 9.16
-     - 3.79
-     - at least 0.5
-   * - delay_ns
-     - modulator
-     - 2.64
-     - 4.17
-     - 1.94
-     - at least 1
-   * - reference_lag_ns
-     - modulator
-     - 7.22
-     - 12.25
-     - 5.05
-     - at least 0.5
-   * - gap_ns
-     - heavier
-     - 7.26
-     - 11.50
-     - 5.24
-     - at least 1
-   * - early_ns
-     - heavier
-     - 5.67
-     - 9.62
-     - 3.83
-     - at least 0.5
+delay, so the figures stay a few nanoseconds at fast without growing beyond about 12 ns at slow. The datasheet gives
+them at each corner on both load sets (rows clock_gap to slow_edge_assignment).
 
 The integrator 1 phases are gates of the cycle flag and the P phases: S1 spans A,P1 to B,P1, I1 is B,P2, and S1E and
 I1E are their early copies from P1E and P2E. They inherit the lead and the non-overlap of the P phases less one gate.
