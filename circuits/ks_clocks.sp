@@ -41,7 +41,7 @@ xlow_half P1 clock VSS VSS VDD VDD low_half sky130_fd_sc_hd__nor2_1 ; clock low 
 xcmp RST low_half P2 VSS VSS VDD VDD CMP sky130_fd_sc_hd__nor3_1 ; rises once P2 is low, stays up through P1, drops before P2B can fall
 
 * delayed P1
-* p1_late rises 1.5 to 3 ns after P1 and falls two gates after it. It opens the reference selects after the
+* p1_late rises 1.5 to 4 ns after P1 and falls two gates after it. It opens the reference selects after the
 * comparator has settled and clocks the cycle flag once P1 is fully up.
 xp1_slow1 P1 p1_slow1 VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; two 36 kOhm segments and the 4 um MIM cap
 xp1_slow2 p1_slow1 p1_slow VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; 36 kOhm segment

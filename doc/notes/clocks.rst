@@ -40,7 +40,7 @@ CMP rises once P2 is low, stays up through P1 and falls with it, so the comparat
 Delayed P1
 ----------
 
-p1_late rises 1.5 to 3 ns after P1 (a second RC of two segments into a 4 um MIM cap, and a nand2 with P1) and falls two
+p1_late rises 1.5 to 4 ns after P1 (a second RC of two segments into a 4 um MIM cap, and a nand2 with P1) and falls two
 gates after P1. It opens the reference selects of both integrators, so every select rises after the comparator has had
 the whole gap and P1 to decide, and it clocks the cycle flag once P1 is fully up. The integrator 2 selects fall two
 gates and the cap selects four gates after P1, so an RC delay after the top-plate switch that they protect.
