@@ -167,443 +167,11 @@ Each figure comes from one of the runs below. The transistor benches run on the 
      - each patch of ``tests/faults/`` applied to a copy of the tree, then ``signoff sim signoff/klover_sigma.toml bias --corner tt,slow,fast --samples 0 -j 1``, ``python3 -m klover.logic build/logic``, or ``make layout`` and ``signoff run signoff/ks_integrator1.toml --only lvs``
      - 45358cb
 
-The locked rows come first, then the project's own rows. Where a row judges one corner only, its limit names that corner, and the figures at the other corners are given as the bench printed them. The margin is the distance to the limit at the worst corner that the row judges. An empty cell is a corner with no figure that the row does not judge, and "not run" marks a corner that the row judges but that no run here reached.
+Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of ``signoff/klover_sigma.toml`` (the project's own, marked project) is given below with the value of the ci run at each corner that the row judges. A row judged at one corner has an empty cell at the others, and a mismatch row gives its samples' range and statistic. The table is written by ``python3 -m klover.results_table`` from the ci run's ``spec/values.csv`` and is not edited by hand. Rows that stand in ``signoff/pending`` and have no value are left out.
 
-.. list-table:: Locked rows (signoff/klover_sigma.limits.toml)
-   :header-rows: 1
-   :widths: 18 22 9 9 9 12 9 12
+.. include:: results.rst
 
-   * - Row
-     - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-     - Margin
-     - Source
-   * - sndr
-     - SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz
-     - 73.80 dB
-     - 74.27 dB
-     - 73.27 dB
-     - at least 72 dB
-     - 1.27 dB
-     - model, referral
-   * - noise
-     - in-band input noise, 1 to 250 Hz, estimate
-     - 25.8 uVrms
-     - 22.8 uVrms
-     - 29.5 uVrms
-     - at most 40 uVrms
-     - 10.5 uVrms
-     - extracted, referral
-   * - bitstream_mean
-     - bit mean, +0.3 V DC
-     - 0.746
-     - 0.746
-     - 0.746
-     - 0.73 to 0.77
-     - 0.016
-     - transistors, ci
-   * - ota1_gain
-     - OTA1 DC gain, integration phase
-     - 80.3 dB
-     - 80.4 dB
-     - 78.9 dB
-     - at least 60 dB at slow
-     - 20.4 dB
-     - extracted, ci
-   * - ota1_phase_margin
-     - OTA1 loop phase margin
-     - 85.4 deg
-     - 92.8 deg
-     - 84.7 deg
-     - at least 60 deg at slow
-     - 32.8 deg
-     - extracted, ci
-   * - supply_current
-     - supply current while converting
-     - 17.0 uA
-     - 12.6 uA
-     - 23.2 uA
-     - at most 60 uA at tt
-     - 43.0 uA
-     - transistors, ci
-   * - powerdown_current
-     - supply current, PD high, CLK running
-     -
-     -
-     - 0.014 uA
-     - at most 1 uA at fast
-     - 0.986 uA
-     - transistors, ci
-   * - wakeup
-     - PD release to both output common modes within 10 mV of final
-     - 312 us
-     - 297 us
-     - 297 us
-     - at most 600 us
-     - 288 us
-     - transistors, ci
-   * - model_agreement
-     - largest bit-mean difference, model against transistors, three DC inputs
-     - 0.00063
-     - 0.00055
-     - 0.00074
-     - at most 0.01
-     - 0.0093
-     - transistors and model, ci and agreement
-   * - function_typical
-     - bit mean, +0.3 V DC
-     - 0.746
-     -
-     -
-     - 0.73 to 0.77
-     - 0.016
-     - transistors, ci
-   * - function_mismatch
-     - bit mean, +0.3 V DC, 3 mismatch samples
-     - 0.746 to 0.754
-     -
-     -
-     - 0.73 to 0.77
-     - 0.016
-     - transistors, ci
-   * - loop1_stability
-     - OTA1 loop phase margin
-     - 85.4 deg
-     - 92.8 deg
-     - 84.7 deg
-     - at least 60 deg
-     - 24.7 deg
-     - extracted, ci
-   * - loop1_cm_stability
-     - integrator 1 CMFB phase margin
-     - 85.2 deg
-     - 86.2 deg
-     - 84.5 deg
-     - at least 45 deg
-     - 39.5 deg
-     - extracted, ci
-   * - loop2_stability
-     - OTA2 loop phase margin
-     - 86.9 deg
-     - 99.3 deg
-     - 86.0 deg
-     - at least 60 deg
-     - 26.0 deg
-     - schematic, ci
-   * - loop2_cm_stability
-     - integrator 2 CMFB phase margin
-     - 84.3 deg
-     - 85.6 deg
-     - 83.6 deg
-     - at least 45 deg
-     - 38.6 deg
-     - schematic, ci
-   * - bias_startup
-     - bias within 1% of final after PD release or a supply ramp
-     - 9.2 us
-     - 11.1 us
-     - 8.9 us
-     - at most 100 us
-     - 88.9 us
-     - schematic, ci
-   * - logic_bench
-     - failures of the decimator bench
-     - 0
-     -
-     -
-     - 0
-     - 0
-     - Icarus, ci
-   * - logic_reset
-     - unknown output bits after reset
-     - 0
-     -
-     -
-     - 0
-     - 0
-     - Icarus, ci
-   * - flow_violations
-     - routing DRC and antenna violations
-     - 0
-     -
-     -
-     - 0
-     - 0
-     - OpenROAD, ci
-   * - flow_setup_slow, flow_setup_fast
-     - worst setup slack, 5% derate
-     -
-     - 7762.48 ns
-     - 7762.69 ns
-     - at least 0
-     - 7762.48 ns
-     - OpenROAD, ci
-   * - flow_hold_slow, flow_hold_fast
-     - worst hold slack, 5% derate
-     -
-     - 0.216 ns
-     - 0.178 ns
-     - at least 0
-     - 0.178 ns
-     - OpenROAD, ci
-   * - sndr_stretch
-     - SNDR at -6 dBFS (stretch)
-     - 73.80 dB
-     - 74.27 dB
-     - 73.27 dB
-     - at least 76 dB
-     - missed by 2.73 dB
-     - model, referral
-   * - offset
-     - input offset, worst of 30 mismatch samples (stretch)
-     - 2.93 mV
-     -
-     -
-     - at most 3 mV
-     - 0.07 mV
-     - transistors, ci
-
-The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95, the kit's nearest to the slow and fast corners, each on the far side of it. The flow rows themselves are judged once, under the tt corner of the configuration. The bit mean corrected for the state of integrator 1 is 0.7497, 0.7497 and 0.7496 (ci).
-
-.. list-table:: Project rows (signoff/klover_sigma.toml)
-   :header-rows: 1
-   :widths: 18 22 9 9 9 12 9 12
-
-   * - Row
-     - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-     - Margin
-     - Source
-   * - summing_node_1, summing_node_2
-     - summing-node common modes against VCMI, from 600 us after release
-     - 0.67, 3.14 mV
-     - 0.93, 3.23 mV
-     - 0.88, 2.74 mV
-     - at most 50 mV
-     - 46.8 mV
-     - transistors, ci
-   * - summing_node_drift_1, summing_node_drift_2
-     - summing-node common-mode spread over the averaging window
-     - 1.23, 0.92 mV
-     - 0.81, 0.77 mV
-     - 1.62, 1.02 mV
-     - at most 5 mV
-     - 3.38 mV
-     - transistors, ci
-   * - comparator_decisions
-     - bits against the sign of v2, v2 at least 5 mV from zero
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - transistors, ci
-   * - window_shift
-     - corrected mean against the window one slow cycle later
-     - 3.6e-7
-     - 3.8e-7
-     - 1.1e-7
-     - at most 0.001
-     - 0.001
-     - transistors, ci
-   * - wake_summing_node_1
-     - integrator 1 summing-node common mode after wake-up
-     - 0.96 mV
-     - 0.76 mV
-     - 0.54 mV
-     - at most 50 mV
-     - 49.0 mV
-     - transistors, wakeup
-   * - wake_summing_node_2
-     - integrator 2 summing-node common mode after wake-up
-     - 2.59 mV
-     - 2.57 mV
-     - 2.19 mV
-     - at most 50 mV
-     - 47.4 mV
-     - transistors, wakeup
-   * - wake_final_span
-     - spread of the last 16 output common-mode strobes
-     - 1.00 mV
-     - 0.67 mV
-     - 1.58 mV
-     - at most 2 mV
-     - 0.42 mV
-     - transistors, wakeup
-   * - ota1_headroom
-     - OTA1 tail VSD above its saturation voltage
-     -
-     - 0.242 V
-     - 0.690 V
-     - at least 0.1 V
-     - 0.142 V
-     - schematic, blocks
-   * - ota2_headroom
-     - OTA2 tail VSD above its saturation voltage
-     -
-     - 0.292 V
-     - 0.756 V
-     - at least 0.1 V
-     - 0.192 V
-     - schematic, blocks
-   * - sndr_budget
-     - ideal SQNR power-summed with the noise estimate
-     - 73.84 dB
-     - 74.20 dB
-     - 73.39 dB
-     - at least 73.0 dB
-     - 0.39 dB
-     - extracted, referral
-   * - model_dynamics
-     - largest difference of the model's loop dynamics from the transistors' (rms of v1, mean step and mean of v2)
-     - 0.0245
-     - 0.0113
-     - 0.0365
-     - at most 0.11
-     - 0.074
-     - transistors and model, agreement
-   * - noise_referral
-     - shift of the input-referred DC transfer by a source in series with one OTA1 input, over the noise bench's factor times the source
-     - 0.9995
-     - 0.9985
-     - 0.9993
-     - 0.95 to 1.05
-     - 0.049
-     - extracted, referral
-   * - ota1_branch_current
-     - smallest OTA1 output branch current, 30 samples
-     -
-     -
-     - 1.233 uA
-     - at least 0.5 uA
-     - 0.733 uA
-     - schematic, ci and mismatch
-   * - ota2_branch_current
-     - smallest OTA2 output branch current, 30 samples
-     -
-     -
-     - 0.141 uA
-     - at least 0.0625 uA
-     - 0.078 uA
-     - schematic, mismatch
-   * - dac_pair_mismatch
-     - DAC cap A against B, three sigma of 30 samples
-     - 0.094%
-     -
-     -
-     - at most 0.54%
-     - 0.446%
-     - extracted, ci
-   * - dac_slot_error
-     - charge difference of the cycle-A and cycle-B slots
-     - 0.00001%
-     - 0.00001%
-     - 0.00006%
-     - at most 0.02%
-     - 0.0199%
-     - extracted, ci
-   * - switch_settling
-     - largest switch Ron C over the 7.8 us phase
-     -
-     - 0.0245
-     -
-     - at most 0.0667
-     - 0.042
-     - devices, blocks
-   * - comparator_decision
-     - decision time, 1 mV overdrive
-     - 1.75 ns
-     - 3.43 ns
-     - 1.23 ns
-     - at most 50 ns
-     - 46.6 ns
-     - schematic, blocks
-   * - clock_gap
-     - smallest non-overlap of P1 and P2, and of S1 and I1, at half supply, modulator loads
-     - 5.84 ns
-     - 8.92 ns
-     - 4.25 ns
-     - at least 1 ns
-     - 3.25 ns
-     - schematic, clocks
-   * - clock_early
-     - smallest lead of an early copy at the top-plate threshold, modulator loads
-     - 5.50 ns
-     - 9.16 ns
-     - 3.79 ns
-     - at least 0.5 ns
-     - 3.29 ns
-     - schematic, clocks
-   * - clock_delayed_p1
-     - delay of every reference select after P1 rises
-     - 2.64 ns
-     - 4.17 ns
-     - 1.94 ns
-     - at least 1 ns
-     - 0.94 ns
-     - schematic, clocks
-   * - reference_lag
-     - reference select off at its threshold after its top-plate switch
-     - 7.22 ns
-     - 12.25 ns
-     - 5.05 ns
-     - at least 0.5 ns
-     - 4.55 ns
-     - schematic, clocks
-   * - wake_count
-     - fast cycles from PD release to RST falling
-     - 16
-     - 16
-     - 16
-     - exactly 16
-     - 0
-     - schematic, clocks
-   * - dac_assignment
-     - slow cycles whose cap selects differ from the shaping rule
-     - 0
-     - 0
-     - 0
-     - at most 0
-     - 0
-     - schematic, clocks
-   * - clock_gap_heavy_loads
-     - clock_gap with 60 to 100 fF on every phase
-     - 7.26 ns
-     - 11.50 ns
-     - 5.24 ns
-     - at least 1 ns
-     - 4.24 ns
-     - schematic, clocks
-   * - clock_early_heavy_loads
-     - clock_early with 60 to 100 fF on every phase
-     - 5.67 ns
-     - 9.62 ns
-     - 3.83 ns
-     - at least 0.5 ns
-     - 3.33 ns
-     - schematic, clocks
-   * - slow_edge_wake_count
-     - wake_count with 50 ns CLK edges
-     - 16
-     - 16
-     - 16
-     - exactly 16
-     - 0
-     - schematic, clocks
-   * - slow_edge_assignment
-     - dac_assignment with 50 ns CLK edges
-     - 0
-     - 0
-     - 0
-     - at most 0
-     - 0
-     - schematic, clocks
+The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
 The ci run met the four groups of modulator rows at every corner, and their figures were not kept with the run. The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above.
 

@@ -100,7 +100,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - R4
      - On a slower machine the first cut's modulator runs took 1799 to 2134 CPU-s and the whole CI run 237 CPU-minutes, so on two cores CI would take about 119 of its 120 minutes before the extracted integrator arrived.
      - serious
-     - Not met. The window opens after the wake counter (4.9 ms deck), and the clock block holds its state in latches and works at the default tolerance, but the comparator does not, and reltol = 5e-4 gave numerical drift near the summing-node row. The new deck takes 1.27 times the CPU per converting cycle of the old one (see the modulator simulation time notes). Listed as ``target_modulator_cpu``.
+     - Superseded by T5. The window opens after the wake counter (4.9 ms deck), and the clock block holds its state in latches and works at the default tolerance, but the comparator does not, and reltol = 5e-4 gave numerical drift near the summing-node row. The new deck takes 1.27 times the CPU per converting cycle of the old one (see the modulator simulation time notes). Listed as ``target_modulator_cpu``.
      - ``.ci/run`` prints the CPU time and accepted timepoints of every ngspice run and the whole run's CPU-minutes. The comparator deck prints ``default_tolerance_errors``.
    * - R5
      - Both DAC caps were charged in B,P1, so the specification's alternate fast cycles were not kept.
@@ -122,6 +122,16 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - minor
      - None in this release. The datasheet gives the decimator's area beside the drawn integrator's and says that the other analog blocks are not drawn.
      - ``flow`` (cell count and area in its log).
+   * - T1
+     - With 10 ns CLK edges the clocks bench finds no figure at tt: RST never falls, and in a modulator run CYCLE_A glitches for about 4 ns every cycle. CLK drove the phase gates directly, so on a slow edge the early phases fell slowly and both cycle-flag latches were transparent together.
+     - serious
+     - CLK drives one inverter and a second inverter squares the edge before any latch, flip-flop or phase gate sees it. The flag pair is clocked by the delayed P1 and by P2, which the RC delays keep a few ns apart, and the synchroniser is clocked only while RST is high.
+     - ``clocks_slow_edges`` runs the clocks testbench with 50 ns edges (10 to 90%) at every corner: ``slow_edge_wake_count`` (exactly 16) and ``slow_edge_assignment`` (no error), as project rows.
+   * - T2
+     - The clocks bench put 60 to 100 fF on every phase, while the extracted ks_integrator1 and the switch gates give 22 to 68 fF. With those loads at fast the smallest non-overlap fell from 1.57 to 0.60 ns and the early lead from 0.73 to 0.53 ns, and timed at the switches' turn-off levels P1E and P2E led by only 0.08 to 0.10 ns.
+     - serious
+     - Each main phase pair follows its early copy through an RC delay of three res_high_po segments into a MIM cap, which sets both the early lead and the non-overlap to a few ns at every corner. The testbench loads each phase with the extracted integrator's wiring and the gate area of every switch on it, keeps the heavier loads as a second case, and times leads and reference lags at thresholds that it measures on the switch devices at each corner.
+     - ``clocks`` (``clock_gap``, ``clock_early``, ``clock_delayed_p1``, ``reference_lag``, ``wake_count``, ``dac_assignment``) on the modulator's loads and ``clocks_heavy`` (``clock_gap_heavy_loads``, ``clock_early_heavy_loads``) at every corner.
    * - T3
      - OTA1's noise was referred to the input by (C_summing - Cint1) / Cs1, which counts the OTA's gates and the summing-node wiring (2.97 at fast on the extracted layout). Charge that stays on the summing node in both phases moves only a first difference of the noise into Cint1.
      - moderate, errs high
@@ -132,3 +142,33 @@ The plan was reviewed before circuit design, and the findings below were fixed i
      - serious
      - The agreement bench also compares the rms of v1 and the mean step and mean of v2 at their sampling instants in the same windows. The model stops with a fatal error when DAC_MISMATCH or SHAPING is set with MR other than 2.
      - ``agreement`` prints ``dynamics_difference`` (``model_dynamics``, at most 0.11 at every corner). ``tests/test_agreement.py`` fails each of the three model errors against the correct model, and ``tests/test_model.py`` holds the stop at MR = 4.
+   * - T5
+     - A clean-clone .ci/run pinned to two cores took 81 of CI's 120 minutes. The modulator deck took 274 accepted timepoints per converting fast cycle, 235 of them within 50 ns of the CLK edges, trtol of 35 or more made the comparator decide wrongly at fast, and .ci/run added up ngspice's analysis time, which follows the wall clock.
+     - serious
+     - A 34 fF MIM load on each latch output of the comparator slows its regeneration enough that decisions hold up to trtol 150, and the long decks run at trtol 20 without device bypass. trtol 30 and 40 were tried and rejected because held latches of the clock block lost their state. The clock block of T1 and T2 separates the events of each edge by a few ns, which costs timepoints. The budget of 150 timepoints a cycle is not met (``target_modulator_cpu``).
+     - The modulator, agreement and wakeup decks print ``timepoints_per_cycle``. ``comparator`` checks decisions at trtol 40 and 80 (``comparator_step_control``), and the modulator bench checks every slow cycle's DAC step (``dac_steps``), which a flipped shaping latch fails. ``.ci/run`` prints each run's accepted timepoints and the CPU of the whole process tree, and the README gives the wall time of a clean-clone run pinned to two cores.
+   * - T6
+     - In the drawn ks_integrator1, sump and sumn run in different channels: the extracted tail couples 22.1 fF to sump and 14.2 fF to sumn, and RST 4.45 fF to sumn against 0.18 fF to sump. Swapping units of A and B without changing their counts passes DRC, LVS and extraction. The area is 32,700 um2 and OTA1 has no guard ring.
+     - moderate
+     - Not repaired in this release. It is listed as ``layout_summing_node_pair`` in ``signoff/pending`` and is taken with the drawing of the other blocks.
+     - None yet.
+   * - T7
+     - In ks_ota2 the cascode bias sink XNE ran at a VDS of 60 mV against a vdsat of 84 mV at slow, because its diode XDE (two 0.42/16 in series) ran at 9.5 uA per square.
+     - minor
+     - XDE is one 1/16 device, the current density of OTA1's 4/16.
+     - ``headroom`` prints the margin above vdsat of one unit of every group of both OTAs' bias branches, and ``ota1_bias_saturation`` and ``ota2_bias_saturation`` hold the smallest above zero at slow and fast. OTA1's XNE keeps only about 15 mV at slow, so it is the next device to watch when OTA1 is redrawn.
+   * - T8
+     - The switches bench timed the 1/0.15 gates on 0.3 pF while they drive Cs2 = 0.4 pF, and the minimum gates on 0.1 pF while integrator 1's drive its 0.25 pF refresh caps. With the bench's own worst Ron at slow, Ron C was 6.1% of the phase against the printed 2.45%.
+     - minor
+     - The bench uses the capacitors that each switch drives, and integrator 1's refresh gates (drawn) are 1/0.15 instead of 0.42/0.15.
+     - ``switches`` (``switch_settling``, at most a fifteenth of the phase): 2.75% at slow, set by integrator 2's sampling gates on Cs2.
+   * - T9
+     - The flow timed hold at ff_100C_1v95, which is not the kit's fastest view for the decimator's cells, so its hold slack bounded nothing.
+     - moderate
+     - ``python3 -m klover.liberty_views`` ranks every view by the instance-weighted delays of the cells in the synthesised netlist. Hold is repaired and timed at the fastest on the lightest table entries, ff_n40C_1v95, and setup at the slowest, ss_n40C_1v28. The choice is recorded in ``rtl/README.md``.
+     - ``flow`` (``flow_setup_slow``, ``flow_hold_fast`` and the other slack rows), ``tests/test_liberty_views.py``.
+   * - T10
+     - The README still said that some corners had no figure, beside a table that gave them. The pending reason of the stretch row blamed kT/C, while the ideal loop itself reaches at most 78.0 dB at -6 dBFS. Figures stood in up to seven files, and the design notes opened with superseded sizes.
+     - minor
+     - The datasheet's row table is written from the CI run's values by ``python3 -m klover.results_table``, and the README's table follows it. The notes describe today's circuits, and ``sndr_stretch`` gives the loop analysis.
+     - Read through; no automatic check.
