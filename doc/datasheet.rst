@@ -50,7 +50,7 @@ Pins and timing
      - 1.2 V and 0.6 V references
    * - CLK
      - in
-     - 64 kHz, 50% duty
+     - 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%)
    * - PD
      - in
      - power-down, active high, asynchronous. It must be high while VDD ramps.
@@ -121,7 +121,7 @@ temperature            -20 to 85 C
 VREFP, VREFN           1.2 V and 0.6 V, each through 100 Ohm with 100 pF at the pin
 input common mode      (VREFP + VREFN) / 2 ± 50 mV
 input source           up to 1 kOhm a side
-CLK                    64 kHz, 50% duty, 2 ns edges
+CLK                    64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%)
 BIT and CYCLE_A load   50 fF each
 =====================  ==========================================================
 

@@ -88,7 +88,7 @@ The CI run above (clean clone of e72f87c) took 50 minutes of wall time and 261 C
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | ±0.6 V differential full scale, common mode (VREFP + VREFN)/2 ± 50 mV, driven through up to 1 kΩ a side |
 | VREFP, VREFN | analog in | 1.2 V and 0.6 V |
-| CLK | in | 64 kHz, 50% duty |
+| CLK | in | 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%) |
 | PD | in | power-down, active high, asynchronous; must be high while VDD ramps |
 | BIT | out | bitstream, 1 for positive, valid from 50 ns after each rising CLK edge |
 | CYCLE_A | out | high during the first fast cycle of each slow cycle; a decimator averages each cycle-A and cycle-B bit pair |
