@@ -38,6 +38,14 @@ set wr_vecnames
 save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(inp) v(inn)
 run
 rusage time accept traniter
+
+* accepted timepoints per converting fast cycle, counted on the raw record before linearize
+let half = vecmax(v(clk)) / 2
+meas tran reset_fall when v(xmod.rst)=$&half fall=1
+let converting = time gt reset_fall
+let converting_cycles = (time[length(time) - 1] - reset_fall) / 15.625u
+let timepoints_per_cycle = mean(converting) * length(converting) / converting_cycles
+print timepoints_per_cycle
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)

@@ -32,10 +32,18 @@ CCYCLE cycle_a 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(xmod.vcmi) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+save v(clk) v(pd) v(xmod.rst) v(xmod.vcmi) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 run
 rusage time accept traniter
+
+* accepted timepoints per converting fast cycle, counted on the raw record before linearize
+let half = vecmax(v(clk)) / 2
+meas tran reset_fall when v(xmod.rst)=$&half fall=1
+let converting = time gt reset_fall
+let converting_cycles = (time[length(time) - 1] - reset_fall) / 15.625u
+let timepoints_per_cycle = mean(converting) * length(converting) / converting_cycles
+print timepoints_per_cycle
 let clk = v(clk)
 let pd = v(pd)
 let vcmi = v(xmod.vcmi)

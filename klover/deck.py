@@ -59,7 +59,7 @@ def run(text, folder, name, timeout=1800):
     if done.returncode or re.search(r"(?im)^\s*error", log):
         raise DeckError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     # the run's cost, for CI's table of ngspice CPU time
-    for line in re.findall(r"(?m)^(?:Total analysis time|Accepted timepoints).*$", log):
+    for line in re.findall(r"(?m)^(?:Total analysis time|Accepted timepoints|timepoints_per_cycle).*$", log):
         print(f"{name}: {line}")
     return log
 
