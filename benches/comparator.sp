@@ -1,4 +1,4 @@
-ks_comparator decision time, kickback and supply current at 1 mV overdrive, and decisions at the default tolerance
+ks_comparator decision time, kickback and supply current at 1 mV overdrive, and decisions at looser step control
 
 vsupply vdd 0 {vdd}
 
@@ -131,7 +131,7 @@ let kickback_diff_mv = kick_diff * 1e3
 meas tran supply avg i(vsupply) from=17.625u to=64.5u
 let supply_ua = abs(supply) * 1e6 / 5
 
-* q 100 ns after each cmp rise must read 1, 0, 1, 0 for every input, at both tolerances
+* q 100 ns after each cmp rise must read 1, 0, 1, 0 for every input, at every tolerance
 set threshold = "$&half"
 let decision_errors = 0
 let cycle = 0
@@ -152,8 +152,36 @@ while cycle < 4
 end
 print decision_ns kickback_mv kickback_diff_mv supply_ua decision_errors
 
-* the same inputs again at ngspice's default tolerance, to show why every deck with the comparator keeps reltol = 1e-4
-option reltol=1e-3
+* The same inputs at the long decks' step control and at twice its trtol. A trapezoidal step longer than
+* twice the regeneration time constant flips a decision, so this run, not the tight one, shows the margin.
+set step_control_total = 0
+foreach control 40 80
+  option reltol=1e-4 trtol=$control
+  tran 1n 64.5u 0 100n
+  let errors = $step_control_total
+  let cycle = 0
+  while cycle < 4
+    let probe = 2e-6 + cycle * 15.625e-6 + 100e-9
+    let want = (cycle eq 0) + (cycle eq 2)
+    meas tran level03 find v(q03) at=$&probe
+    let errors = errors + ((level03 gt $threshold) ne want)
+    meas tran level1 find v(q1) at=$&probe
+    let errors = errors + ((level1 gt $threshold) ne want)
+    meas tran level3 find v(q3) at=$&probe
+    let errors = errors + ((level3 gt $threshold) ne want)
+    meas tran level10 find v(q10) at=$&probe
+    let errors = errors + ((level10 gt $threshold) ne want)
+    meas tran level30 find v(q30) at=$&probe
+    let errors = errors + ((level30 gt $threshold) ne want)
+    let cycle = cycle + 1
+  end
+  set step_control_total = "$&errors"
+end
+let step_control_errors = $step_control_total
+print step_control_errors
+
+* the same inputs at ngspice's default tolerance, which no deck uses
+option reltol=1e-3 trtol=7
 tran 1n 64.5u 0 100n
 let default_tolerance_errors = 0
 let cycle = 0

@@ -10,7 +10,11 @@ Xlatch_np out_p out_n drain_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 Xlatch_nn out_n out_p drain_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches latch_np
 Xlatch_pp out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice minimum width for regeneration
 Xlatch_pn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches latch_pp
-Xreset_out_p out_p CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, precharges a few fF within the reset phase
+* A trapezoidal step longer than twice the regeneration time constant flips the sign of the decision.
+* The loads keep that time constant above half of the steps that trtol up to 150 takes near a decision.
+Xload_p out_p VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, regeneration time constant 0.35 ns at fast against 0.08 ns bare
+Xload_n out_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches load_p
+Xreset_out_p out_p CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, precharges 40 fF within the 7.8 us reset phase
 Xreset_out_n out_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 Xreset_drain_p drain_p CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 Xreset_drain_n drain_n CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
