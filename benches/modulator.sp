@@ -25,8 +25,9 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* KLU with device bypass took the tt run from 27 to 14 CPU-minutes with the same bit mean
-.option klu bypass=1
+* Device bypass is off: it moved v2 by 5 mV within 37 cycles and, at trtol = 40, let a held clock-block
+* latch flip. trtol = 40 then halves the timepoints of a cycle with every bit of a 1.2 ms run unchanged.
+.option klu trtol=40
 .tran 50n 4.9m 0 1u
 
 .control

@@ -25,8 +25,8 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* KLU with device bypass, as in the modulator deck, halves the CPU time
-.option klu bypass=1
+* step control as in the modulator deck
+.option klu trtol=40
 .tran 50n 2.2m 0 1u
 
 .control

@@ -14,6 +14,8 @@ from klover.waveform import WaveformError, crossings, read_table, sample
 FAST_PERIOD = 1 / 64000
 FULL_SCALE_V = 0.6
 A1 = 0.4
+# v1 step of one DAC cap, which is half of Cs1, for a bit of +-1
+DAC_CAP_STEP_V = A1 / 2 * FULL_SCALE_V
 
 SETTLE_CYCLES = 32
 AVERAGE_CYCLES = 256
@@ -106,6 +108,26 @@ def decision_errors(table, after, margin=DECISION_MARGIN):
     return int(np.sum((v2[judged] > 0) != (bits[judged] > 0.5)))
 
 
+def dac_step_spread(table, after):
+    """Spread of integrator 1's step over each slow cycle from `after` on, less the DAC caps' share from its two bits.
+
+    At a DC input the remainder is the same in every slow cycle, so a cap that took the wrong bit or missed
+    its charge stands out by twice DAC_CAP_STEP_V."""
+    edges = clock_edges(table)
+    openers = cycle_a_edges(table, edges)
+    openers = openers[openers >= after]
+    if openers.size == 0:
+        raise WaveformError(f"no cycle-A P1 edge after {after * 1e6:.1f} us")
+    edges = edges[int(np.searchsorted(edges, openers[0] - 1e-9)):]
+    pairs = (len(edges) - 1) // 2
+    if pairs < 2:
+        raise WaveformError("the record holds fewer than two slow cycles after the wake-up")
+    signs = 2 * bits_at(table, edges[:2 * pairs]) - 1
+    v1 = sample(table["time"], table["v1"], edges[:2 * pairs + 1:2] - STROBE_LEAD)
+    remainder = np.diff(v1) + DAC_CAP_STEP_V * (signs[0::2] + signs[1::2])
+    return np.ptp(remainder)
+
+
 def modulator_figures(table):
     awake = reset_release(table)
     edges = window(table, awake)
@@ -120,6 +142,7 @@ def modulator_figures(table):
         "supply_current_ua": (charge[1] - charge[0]) / (edges[-1] - edges[0]) * 1e6,
         "window_start_us": edges[0] * 1e6,
         "decision_errors": decision_errors(table, awake),
+        "dac_step_spread_mv": dac_step_spread(table, awake) * 1e3,
     }
 
     figures |= summing_node_errors(table, release_time(table))

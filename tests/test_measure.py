@@ -63,6 +63,26 @@ def test_bit_mean_and_current_of_a_known_pattern():
     assert figures["sum2_cm_drift_mv"] == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("wrong_cycle", [None, 60])
+def test_dac_step_spread_finds_a_cap_that_took_the_wrong_bit(wrong_cycle):
+    bits = np.random.default_rng(5).integers(0, 2, 400)
+    first = 2 * int(np.ceil(AWAKE / PERIOD / 2))
+    signs = 2 * bits - 1
+    # v1 at the end of each fast cycle: 0.12 V of input a slow cycle, less one DAC cap step for each bit of the pair
+    steps = np.zeros(400)
+    for cycle in range(first + 1, 400, 2):
+        steps[cycle] = 0.12 - measure.DAC_CAP_STEP_V * (signs[cycle - 1] + signs[cycle])
+    if wrong_cycle is not None:
+        steps[first + 2 * wrong_cycle + 1] += 2 * measure.DAC_CAP_STEP_V
+    level = np.cumsum(steps)
+    table = modulator_table(bits, lambda time, cycle: level[cycle])
+    spread = measure.dac_step_spread(table, AWAKE)
+    if wrong_cycle is None:
+        assert spread == pytest.approx(0.0, abs=1e-9)
+    else:
+        assert spread == pytest.approx(2 * measure.DAC_CAP_STEP_V, rel=1e-6)
+
+
 @pytest.mark.parametrize("a_on_even", [True, False])
 def test_window_opens_on_cycle_a_in_both_alignments(a_on_even):
     table = modulator_table(np.zeros(400, dtype=int), lambda time, cycle: np.zeros_like(time), a_on_even=a_on_even)
