@@ -27,7 +27,7 @@ cqb qb 0 30f
 .control
 set num_threads=1
 save v(q) v(inp) v(inn) v(vdd)
-tran 1n 630u 0 100n
+tran 1n 630u 0 1u
 rusage time accept traniter
 meas tran supply_v find v(vdd) at=1u
 let half = supply_v / 2
