@@ -26,7 +26,7 @@ CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
 * Device bypass is off: it moved v2 by 5 mV within 37 cycles and, at trtol = 40, let a held clock-block
-* latch flip. trtol = 40 then halves the timepoints of a cycle with every bit of a 1.2 ms run unchanged.
+* latch flip. trtol = 40 then halves the timepoints of a cycle and keeps every bit of a 1.2 ms run.
 .option klu trtol=40
 .tran 50n 4.9m 0 1u
 

@@ -1,42 +1,169 @@
 Comparator design notes
 =======================
 
+ks_comparator is a StrongARM latch on CMP with an SR latch of nand gates behind it. RSTB holds QB high until the
+wake counter releases the loop. Each latch output carries a 34 fF MIM load (4 x 4 um), which sets the regeneration
+speed that the simulator can follow. The comparator bench drives five copies with held differential inputs of 0.3,
+1, 3, 10 and 30 mV through 1 MOhm into 1 pF, flips the sign at every CMP fall, and reads Q 100 ns after each CMP
+rise.
+
+.. list-table:: Comparator bench (``signoff sim signoff/klover_sigma.toml comparator --corner tt|slow|fast``, commit 94a0e1b)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - decision_ns (1 mV, reltol = 1e-5)
+     - 5.38
+     - 12.86
+     - 3.62
+   * - kickback_mv
+     - 1.14
+     - 0.96
+     - 1.31
+   * - supply_ua
+     - 0.017
+     - 0.015
+     - 0.021
+   * - decision_errors
+     - 0
+     - 0
+     - 0
+   * - step_control_errors (reltol = 1e-4, trtol = 40 and 80)
+     - 0
+     - 0
+     - 0
+   * - default_tolerance_errors (reltol = 1e-3)
+     - 0
+     - 0
+     - 0
+
+Decisions against step control
+------------------------------
+
+A decision starts from an unstable balance, and its differential mode grows as exp(t/tau) from a few millivolts.
+With trapezoidal integration a step h multiplies that mode by (1 + h/2tau)/(1 - h/2tau), which is negative once h
+exceeds 2 tau, so a single long step flips the sign of the decision. Near a decision the common mode has settled and
+the differential mode is still too small for the error estimate, so the step grows until something else limits it.
+Without the loads tau was 0.08 ns at fast, and at reltol = 1e-4 and trtol = 35 a 0.18 ns step turned -9.5 mV into
++123 mV on the latch outputs. The loads raise tau to 0.35 ns at fast (10 to 100 mV of output difference, reltol =
+1e-5).
+
+The table gives the wrong decisions out of 20 (five inputs, four cycles) at reltol = 1e-4 and the trtol shown, with
+the bench's inputs in a copy of its deck. Without the loads the errors come and go with trtol, so a clean run at
+one setting shows nothing about the next. With the loads every decision is right from trtol = 20 to 150 at every
+corner, and at reltol = 1e-3.
+
+.. list-table:: Wrong decisions out of 20 against trtol (reltol = 1e-4)
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - 30
+     - 35
+     - 40
+     - 50
+     - 70
+     - 100
+     - 150
+     - 200
+     - 300
+   * - without loads
+     - fast
+     - 0
+     - 4
+     - 0
+     - 5
+     - 3
+     - 4
+     - 12
+     -
+     -
+   * - without loads
+     - tt
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     -
+     -
+   * - without loads
+     - slow
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 4
+     -
+     -
+   * - 34 fF loads
+     - fast
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 4
+   * - 34 fF loads
+     - tt
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 8
+     - 7
+   * - 34 fF loads
+     - slow
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Other ways were tried at fast first. Four times wider latch and reset devices decided right to trtol = 100 at fast
+but missed decisions at trtol = 50 and 100 at tt and at 100 at slow. Four times wider input devices as well made it
+worse. An 18 fF capacitor between the two latch outputs slows only the differential mode and held to trtol = 150,
+but took 26 ns at slow against the 50 ns row. An 18 fF load on each output failed at trtol = 150 at slow. The 34 fF
+loads cost a slower decision (12.9 ns at slow against 3.4 ns) and about 7 nA of supply at 64 kHz. In the modulator
+at tt Q now settles about 4 ns after P1 rises, 3.6 ns later than before by the bench's decision times, so the DAC
+and integrator 2 selects start on the previous bit for those nanoseconds and settle on the new one within the 7.8 us
+phase. Every row of the modulator bench, dac_steps among them, was met at tt.
+
+The bench's step-control run repeats the inputs at the long decks' setting (reltol = 1e-4, trtol = 40) and at
+trtol = 80, and step_control_errors counts both (project row ``comparator_step_control``, at most 0). Twice the
+setting is checked because the bare latch shows that one clean setting proves nothing. The reference figures stay
+at reltol = 1e-5.
+
+The model's comparator offset, read from a ramp of 0.1 mV a decision, moved from -0.05 to +0.05 mV with the loads,
+which is one step of its resolution either side of zero.
+
 Leakage of short pfets
 ----------------------
 
 The first netlist used 0.15 um pfets in the latch, the precharge devices and the logic. At fast (ff, 1.98 V, 85 C) a
 0.15 um pfet with VGS = 0 leaks about 52 nA per um of width, against 0.3 pA at 0.3 um, and the comparator bench
-printed supply_ua = 0.165 at fast, a large share of the power-down budget. Every pfet is now 0.3 um long. supply_ua at
-fast is 0.009, and decision_ns at slow rose from 2.1 to 3.5.
+printed supply_ua = 0.165 at fast, a large share of the power-down budget. Every pfet is now 0.3 um long.
 
-Simulator tolerance at small overdrive
---------------------------------------
+Default tolerance without the loads
+-----------------------------------
 
-With the default reltol of 1e-3 the comparator bench at tt decided the 1 mV overdrive with the wrong sign in every
-cycle. The decision starts from an unstable equilibrium that regenerates within about 1 ns, and at this tolerance the
-trapezoidal steps across it are long enough to flip the sign of the differential mode. An early version with 0.15 um
-pfets also stayed at its balance point, both outputs near 0.9 V and about 30 uA drawn until CMP fell (supply_ua = 10),
-while the SR latch kept the previous bit. With the final netlist, default tolerances and a 1 us maximum step, every
-decision from 1 mV to 10 mV of differential input came out inverted, at 30 mV Q never rose, and 100 mV and 300 mV were
-correct. Neither trtol = 1 nor method = gear helped. With reltol = 1e-4 every decision from 1 mV to 30 mV was correct
-at tt, slow and fast with a 1 us maximum step, within 8% of the decision time at reltol = 1e-5. The bench sets reltol
-= 1e-5, which agrees within 1% with a run at default tolerance and a 50 ps maximum step. Any deck that contains the
-comparator needs reltol = 1e-4 or tighter, or its bits are wrong whenever integrator 2 ends a cycle within a few tens
-of millivolts of zero.
-
-Decisions at the default tolerance
-----------------------------------
-
-Every deck that holds the comparator runs at reltol = 1e-4, which costs about 2.5 times the timepoints of the
-default: a 1.2 ms piece of the first-cut modulator deck at tt took 25,621 accepted timepoints at 1e-4 and 9,992 at
-1e-3. Decisions at the default tolerance were tried on the comparator bench with differential inputs of 0.3, 1, 2, 5
-and 20 mV at tt, slow and fast, with the evaluate clock from a ramp source and from two kit inverters. With the first
-cut's devices, and with the StrongARM devices four and six times wider, each combination decided some inputs with the
-wrong sign, up to 20 mV, and which ones changed with the device size and the clock drive. The error comes from the
-timestep, which at this tolerance spans the whole discharge of the drain nodes (0.4 to 0.8 ns in one step) because
-the charge tolerance (chgtol = 1e-14 C) is larger than the charge on these nodes. A charge tolerance of 1e-15 C or
-1e-16 C, Gear integration and trtol = 1 each fixed some cases but not all, or cost more timepoints than reltol = 1e-4
-(Gear with chgtol = 1e-16 C took 47,831 on the same 1.2 ms piece, and Gear alone gave a modulator with no bits at all).
-Only Gear with trtol = 1 decided every case right, at 31,800 timepoints. The decks therefore keep reltol = 1e-4 and
-the first-cut comparator. The comparator bench repeats its five inputs at the default tolerance and prints
-default_tolerance_errors (no row), so a later change of device or simulator shows there first.
+Without the loads the comparator decided some inputs up to 20 mV with the wrong sign at reltol = 1e-3, with any
+device size or clock drive tried, and Gear integration, a charge tolerance of 1e-15 or 1e-16 C or trtol = 1 fixed
+some cases but not all. Every deck with the comparator therefore ran at reltol = 1e-4. The decks still do, because
+the modulator's summing-node drift reads 5.0 mV at 1e-3 against 1.2 mV at 1e-4.
