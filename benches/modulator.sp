@@ -25,9 +25,10 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* Device bypass is off: it moved v2 by 5 mV within 37 cycles and, at trtol = 40, let a held clock-block
-* latch flip. trtol = 40 then halves the timepoints of a cycle and keeps every bit of a 1.2 ms run.
-.option klu trtol=40
+* Device bypass is off: it moved v2 by 5 mV within 37 cycles against the same deck without it.
+* trtol = 30 keeps every bit of the deck at fast against trtol = 20; at 40 held latches of the
+* clock block lost their state at tt and at fast.
+.option klu trtol=30
 .tran 50n 4.9m 0 1u
 
 .control
