@@ -29,7 +29,7 @@ CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
 * step control as in the modulator deck
-.option klu trtol=30
+.option klu trtol=20
 .tran 50n {first_a+99*slow+1.5u} 0 1u
 
 .control

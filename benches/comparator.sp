@@ -152,8 +152,8 @@ while cycle < 4
 end
 print decision_ns kickback_mv kickback_diff_mv supply_ua decision_errors
 
-* The same inputs at the long decks' step control and at twice its trtol. A trapezoidal step longer than
-* twice the regeneration time constant flips a decision, so this run, not the tight one, shows the margin.
+* The same inputs at reltol = 1e-4 with trtol = 40 and 80, above the long decks' 20. A trapezoidal step
+* longer than twice the regeneration time constant flips a decision, so these runs show the margin.
 set step_control_total = 0
 foreach control 40 80
   option reltol=1e-4 trtol=$control

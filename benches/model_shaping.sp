@@ -78,8 +78,6 @@ cd2nb D2NB 0 60f
 cbit BIT 0 100f
 ccycle CYCLE_A 0 20f
 
-* step control of the long decks, which run this clock block too
-.option klu trtol=30
 .tran 10n {period*62} 0 1u
 
 .control

@@ -26,9 +26,9 @@ CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
 * Device bypass is off: it moved v2 by 5 mV within 37 cycles against the same deck without it.
-* trtol = 30 keeps every bit of the deck at fast against trtol = 20; at 40 held latches of the
-* clock block lost their state at tt and at fast.
-.option klu trtol=30
+* Held latches of the clock block lost their state at trtol = 40 here and at 30 in the shaping deck,
+* so the long decks stop at 20.
+.option klu trtol=20
 .tran 50n 4.9m 0 1u
 
 .control

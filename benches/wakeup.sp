@@ -26,7 +26,7 @@ CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
 * step control as in the modulator deck
-.option klu trtol=30
+.option klu trtol=20
 .tran 50n 2.2m 0 1u
 
 .control
