@@ -145,10 +145,10 @@ at tt Q now settles about 4 ns after P1 rises, 3.6 ns later than before by the b
 and integrator 2 selects start on the previous bit for those nanoseconds and settle on the new one within the 7.8 us
 phase. Every row of the modulator bench, dac_steps among them, was met at tt.
 
-The bench's step-control run repeats the inputs at the long decks' setting (reltol = 1e-4, trtol = 40) and at
-trtol = 80, and step_control_errors counts both (project row ``comparator_step_control``, at most 0). Twice the
-setting is checked because the bare latch shows that one clean setting proves nothing. The reference figures stay
-at reltol = 1e-5.
+The bench's step-control runs repeat the inputs at reltol = 1e-4 with trtol = 40 and 80, twice and four times the
+long decks' trtol of 20, and step_control_errors counts both (project row ``comparator_step_control``, at most 0).
+Two settings are checked because the bare latch shows that one clean setting proves nothing. The reference figures
+stay at reltol = 1e-5.
 
 The model's comparator offset, read from a ramp of 0.1 mV a decision, moved from -0.05 to +0.05 mV with the loads,
 which is one step of its resolution either side of zero.

@@ -1,82 +1,139 @@
 Modulator simulation time
 =========================
 
-The three long decks (modulator, agreement and wakeup) run with KLU and trtol = 40, without device bypass, at the
+The three long decks (modulator, agreement and wakeup) run with KLU and trtol = 20, without device bypass, at the
 configuration's reltol = 1e-4. Their cost is budgeted as a count, because timepoints repeat exactly and CPU seconds
 do not. Each deck counts the accepted transient timepoints after RST falls on its raw record, before linearize,
-divides them by the fast cycles after RST falls and prints timepoints_per_cycle. The project row
-``modulator_timepoints`` holds the modulator deck at tt to 150.
+divides them by the fast cycles after RST falls and prints timepoints_per_cycle. The architecture's budget of 150
+for the modulator deck at tt is not met, and ``target_modulator_cpu`` in signoff/pending holds it.
 
 Almost every timepoint of a cycle falls at the two CLK edges, where the clock block's cascades and the comparator's
 decision switch. In a 0.6 ms piece of the modulator deck at trtol = 40 (with bypass), 116 of the 145 timepoints of a
 cycle lay within 50 ns of an edge and about 10 were steps of the 1 us maximum, so a longer maximum step gains
-little.
+little. trtol is the lever, and the clock block's latches now set its limit.
 
 Counts
 ------
 
-Each run below is ``taskset -c 4,5 signoff sim signoff/klover_sigma.toml BENCH --corner tt --samples 0 -j 1`` on a
-machine shared with three other workers, with CPU taken by /usr/bin/time over the whole process tree. The earlier
-options are those of commit 97af1dd (first comparator, ``.option klu bypass=1``, default trtol). The new ones are
-those of commit c93b1fa (loaded comparator, ``.option klu trtol=40``). The agreement bench's CPU covers its block
-decks and the model as well as its transistor deck.
+The signoff runs below are ``taskset -c 4,5 signoff sim signoff/klover_sigma.toml BENCH --corner tt --samples 0 -j
+1`` on a machine shared with three other workers, with CPU taken by /usr/bin/time over the whole process tree. The
+earlier options are those of commit 97af1dd (first comparator, ``.option klu bypass=1``, default trtol of 7). The
+agreement bench's CPU covers its block decks and the model as well as its transistor deck.
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
-     - Per converting cycle, earlier
-     - Per converting cycle, now
-     - Accepted, earlier
-     - Accepted, now
-     - CPU-s, earlier
-     - CPU-s, now
+   * - Deck at tt
+     - Options
+     - Commit
+     - Per converting cycle
+     - Accepted
+     - CPU-s
    * - modulator
+     - klu bypass=1
+     - 97af1dd
      - 276.3
-     - 145.7
      - 85,307
-     - 44,970
      - 1130
+   * - modulator
+     - klu trtol=20
+     - 6ae9616
+     - 190.7
+     - 58,774
+     - 1019
+   * - modulator
+     - klu trtol=30
+     - e01758a
+     - 162.7
+     - 50,177
+     - 827
+   * - modulator
+     - klu trtol=40
+     - ef5537a
+     - 145.7
+     - 44,970
      - 802
    * - agreement
+     - klu bypass=1
+     - 97af1dd
      - 280.8
-     - 149.8
      - 59,255
-     - 31,561
      - 917
+   * - agreement
+     - klu trtol=20
+     - 6ae9616
+     - 196.4
+     - 41,304
+     - 906
+   * - agreement
+     - klu trtol=40
+     - c93b1fa
+     - 149.8
+     - 31,561
      - 746
    * - wakeup
+     - klu bypass=1
+     - 97af1dd
      - 293.7
-     - 158.5
      - 25,835
-     - 14,631
      - 269
+   * - wakeup
+     - klu trtol=20
+     - 6ae9616
+     - 208.1
+     - 18,622
+     - 339
+   * - wakeup
+     - klu trtol=40
+     - ef5537a
+     - 158.5
+     - 14,631
      - 222
 
-The timepoints fall by 47%, but each costs about 35% more CPU without device bypass (17.8 against 13.2 ms in the
-modulator deck), so the modulator run takes 1.41 times less CPU. Every row of the modulator bench was met at tt
-with the new options. The summing-node drifts read 0.24 and 0.28 mV against 1.23 and 0.92 mV with bypass.
+Without bypass each timepoint costs about 1.2 times the CPU (313 against 259 CPU-s for the same count in the 1.2 ms
+pieces below), which takes back most of the gain at trtol = 20: the modulator run takes 10% less CPU, and the
+wakeup run, whose millisecond of power-down the count leaves out, takes 26% more. Every row of the modulator and
+wakeup benches was met at tt at trtol = 20, 30 and 40. The wakeup deck releases PD on a rising CLK edge (both at
+1 ms), so the synchroniser's first stage decides a race there: RST fell at 1.2500 ms at trtol = 20 and at 1.2656 ms
+with the earlier options and at trtol = 40.
 
 Step control
 ------------
 
-Two things limited trtol. The first comparator's regeneration flipped decisions at trtol = 35 and above in its own
-bench at fast, which the loads on its latch outputs remove up to trtol = 150 (see the comparator notes). Device
-bypass was the second. It skips a device's evaluation while its terminal voltages move little, and at trtol = 40 it
-let a held latch of the clock block flip: at 546.9 us in the tt run the shaping toggle (a dlrtp_1 with its gate
-low and its data unchanged) fell within one 0.37 ns step, so the cap that held y[2k] = +1 was charged to -1 in
-cycle B. The bit stream gave no sign of it. The modulator bench now prints dac_step_spread_mv, the spread over the
-slow cycles after the wake-up of integrator 1's step less the DAC caps' share from the two bits of the cycle. It reads
-3.7 mV on a sound run and 244 mV on that one (project row ``dac_steps``, at most 60 mV).
+The first comparator's regeneration flipped decisions at trtol = 35 and above in its own bench at fast, and the
+loads on its latch outputs now hold every decision to trtol = 150 (see the comparator notes). The limit moved to the
+clock block, whose kit latches lost a held state in one long step:
 
-Bypass also moves the loop at the default trtol. The same 1.2 ms deck with and without bypass drifted apart by 5 mV
-in v2 over 37 fast cycles, until a decision that the run with bypass took at v2 = +0.33 mV went the other way. With
-bypass off, trtol = 40 and the default trtol gave the same bits over the whole 1.2 ms, with v2 within 0.83 mV and v1
-within 13 uV at every strobe. Against the earlier options the bits part at the first decision after RST, which both
-runs take at v2 = 0 from the reset, and again at 859 us, where the run with bypass had moved v2 by 5 mV.
+* Modulator deck at tt, trtol = 40 with bypass, 1.2 ms: at 546.9 us the shaping toggle (a dlrtp_1 with its gate low
+  and its data unchanged) fell within one 0.37 ns step, so the cap that held y[2k] = +1 was charged to -1.
+* The same at trtol = 40 without bypass but with xmu = 0.3 (damped trapezoidal steps): the same wrong cap in the
+  slow cycle of 531.3 us and another at 1125.0 us.
+* Modulator bench at fast, trtol = 40 without bypass (signoff sim of c93b1fa): RST rose again at 453.1 us and every
+  312.5 us after it, so the wake counter had lost its state, and the post script found 15 falls of RST.
+* Shaping deck at tt, trtol = 30 without bypass (the agreement bench of e01758a): the record never showed the pair
+  (toggle 0, -1 first, +1 second) that the bit pattern visits, and blocks.py stopped.
 
-The table gives the 1.2 ms pieces of the modulator deck at tt, each with the loaded comparator, and the CPU of the
-ngspice process. The deck was filled in by signoff (its run.sp) and edited only in its options and stop time.
+The bit stream shows none of the first two. The modulator bench therefore prints dac_step_spread_mv, the spread over
+the slow cycles after the wake-up of integrator 1's step less the DAC caps' share from the two bits of the cycle
+(project row ``dac_steps``, at most 60 mV). It reads 3.7 mV on a sound run at tt and 244 mV on the first failure.
+
+trtol = 20 is the largest setting tried at which no latch failed in any deck. At fast the whole modulator deck at
+trtol = 20 and at trtol = 30 gave the same 296 bits after RST, v2 within 2.0 mV and v1 within 42 uV at every strobe,
+and every row of the bench was met in both (ngspice on the deck that signoff filled in for c93b1fa, option line
+changed, then ``python3 -m klover.measure modulator FOLDER``). At tt, where the first decision after RST is taken at
+v2 = 0 from the reset and so falls either way, the whole decks at trtol = 20 and 40 differ in 6 of 296 bits from
+that decision on, with v1 within 0.14 mV and the same bit mean.
+
+Device bypass is off because it moves the loop. The same 1.2 ms deck at the default trtol with and without bypass
+drifted apart by 5 mV in v2 over 37 fast cycles, until a decision that the run with bypass took at v2 = +0.33 mV went
+the other way. Without bypass, trtol = 40 and the default trtol gave the same bits over the whole 1.2 ms, with v2
+within 0.83 mV and v1 within 13 uV, so trtol = 20 lies between two runs that agree bit for bit. Against the earlier
+options the bits part at the first decision after RST, which both runs take at v2 = 0 from the reset, and again at
+859 us, where the run with bypass had moved v2 by 5 mV. The summing-node drifts at tt read 0.23 and 0.13
+mV without bypass against 1.23 and 0.92 mV with it.
+
+The 1.2 ms pieces of the modulator deck at tt, each with the loaded comparator (ngspice on signoff's run.sp with only
+the options and stop time changed, CPU of the ngspice process):
 
 .. list-table::
    :header-rows: 1
@@ -105,13 +162,17 @@ ngspice process. The deck was filled in by signoff (its run.sp) and edited only 
      - 293.5
      - 313
      - reference without bypass; parts from the earlier options as trtol=40 does
-   * - klu trtol=40 (chosen)
+   * - klu trtol=40
      - 146.0
      - 157
      - every bit equal to klu over 1.2 ms, DAC steps sound
+   * - klu trtol=40 xmu=0.3
+     - 143.5
+     - 188
+     - wrong caps at 531.3 and 1125.0 us
 
-A 0.6 ms piece with bypass, trtol = 40 and xmu = 0.4 (damped trapezoidal steps) showed no wrong DAC step but took
-146.3 timepoints a cycle and 77 CPU-s against 55 CPU-s for ``klu trtol=40``.
+Reaching 150 at tt needs trtol near 40, so it waits for a clock block whose latches hold their state at that step
+control, as the comparator's decisions now do.
 
 Earlier attempts
 ----------------
@@ -126,7 +187,7 @@ Block decks
 -----------
 
 The model and agreement benches run the block decks of klover/blocks.py at each corner before anything else. Their
-accepted timepoints at tt, from the command logs of the two agreement runs above:
+accepted timepoints at tt, from the command logs of the agreement runs of 97af1dd and 6ae9616:
 
 .. list-table::
    :header-rows: 1
@@ -149,16 +210,17 @@ accepted timepoints at tt, from the command logs of the two agreement runs above
      - 1 us maximum step in place of 100 ns
    * - model_shaping
      - 16,234
-     - 8,439
-     - the long decks' step control (klu, trtol = 40)
+     - 16,234
+     - none
    * - total
      - 60,634
-     - 48,177
+     - 55,972
      -
 
 The parameter set in parameters.json is the same to the six digits that the model bench prints, except the
 comparator offset, which moved from -0.05 to +0.05 mV with the comparator's loads. On the first comparator the
-comparator ramp gave -0.05 mV at both maximum steps, and the loaded one gives +0.05 mV at both. The shaping masks
-stay 6 and 150. The two integrator decks hold a 20 ns maximum step for the slope of a slewing output: trtol = 40
-saved only 979 of the 21,445 timepoints of model_int1 and moved the slew rate from 0.485115 to 0.485675 V/us, so
-they keep their options.
+comparator ramp gave -0.05 mV at both maximum steps, and the loaded one gives +0.05 mV at both. The shaping deck at
+the long decks' trtol = 40 took 8,439 timepoints with the same masks (6 and 150), but at 30 it lost a latch state
+(see above), so it keeps the configuration's options. The two integrator decks hold a 20 ns maximum step for the
+slope of a slewing output: trtol = 40 saved only 979 of the 21,445 timepoints of model_int1 and moved the slew rate
+from 0.485115 to 0.485675 V/us, so they keep their options too.
