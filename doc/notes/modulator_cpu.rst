@@ -85,7 +85,7 @@ agreement bench's CPU covers its block decks and the model as well as its transi
      - 339
    * - wakeup
      - klu trtol=40
-     - ef5537a
+     - c93b1fa
      - 158.5
      - 14,631
      - 222
