@@ -28,7 +28,8 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-.option klu bypass=1
+* step control as in the modulator deck
+.option klu trtol=20
 .tran 50n {first_a+99*slow+1.5u} 0 1u
 
 .control
@@ -39,6 +40,14 @@ save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v
 run
 rusage time accept traniter
 wrdata agreement_v2.dat v(xmod.v2p) v(xmod.v2n)
+
+* accepted timepoints per converting fast cycle, counted on the raw record before linearize
+let half = vecmax(v(clk)) / 2
+meas tran reset_fall when v(xmod.rst)=$&half fall=1
+let converting = time gt reset_fall
+let converting_cycles = (time[length(time) - 1] - reset_fall) / 15.625u
+let timepoints_per_cycle = mean(converting) * length(converting) / converting_cycles
+print timepoints_per_cycle
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)

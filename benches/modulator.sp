@@ -25,8 +25,10 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* KLU with device bypass took the tt run from 27 to 14 CPU-minutes with the same bit mean
-.option klu bypass=1
+* Device bypass is off: it moved v2 by 5 mV within 37 cycles against the same deck without it.
+* Held latches of the clock block lost their state at trtol = 40 here and at 30 in the shaping deck,
+* so the long decks stop at 20.
+.option klu trtol=20
 .tran 50n 4.9m 0 1u
 
 .control
@@ -36,6 +38,14 @@ save v(clk) v(pd) v(xmod.rst) v(cycle_a) v(bit) v(xmod.v1p) v(xmod.v1n) v(xmod.v
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 run
 rusage time accept traniter
+
+* accepted timepoints per converting fast cycle, counted on the raw record before linearize
+let half = vecmax(v(clk)) / 2
+meas tran reset_fall when v(xmod.rst)=$&half fall=1
+let converting = time gt reset_fall
+let converting_cycles = (time[length(time) - 1] - reset_fall) / 15.625u
+let timepoints_per_cycle = mean(converting) * length(converting) / converting_cycles
+print timepoints_per_cycle
 let clk = v(clk)
 let pd = v(pd)
 let rst = v(xmod.rst)
