@@ -28,8 +28,8 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* step control as in the modulator deck
-.option klu trtol=20
+* solver and step control as in the modulator deck
+.option klu bypass=1
 .tran 50n {first_a+99*slow+1.5u} 0 1u
 
 .control

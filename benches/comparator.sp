@@ -152,7 +152,7 @@ while cycle < 4
 end
 print decision_ns kickback_mv kickback_diff_mv supply_ua decision_errors
 
-* The same inputs at reltol = 1e-4 with trtol = 40 and 80, above the long decks' 20. A trapezoidal step
+* The same inputs at reltol = 1e-4 with trtol = 40 and 80, far above the long decks' 7. A trapezoidal step
 * longer than twice the regeneration time constant flips a decision, so these runs show the margin.
 set step_control_total = 0
 foreach control 40 80

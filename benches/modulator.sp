@@ -25,10 +25,9 @@ XMOD vdd 0 inp inn vrefp vrefn clk pd bit cycle_a ks_modulator
 CBIT bit 0 50f
 CCYCLE cycle_a 0 50f
 
-* Device bypass is off: it moved v2 by 5 mV within 37 cycles against the same deck without it.
-* Held latches of the clock block lost their state at trtol = 40 here and at 30 in the shaping deck,
-* so the long decks stop at 20.
-.option klu trtol=20
+* Step control stays at the default trtol. With the clock block's RC-timed phases a held cap-select
+* latch flipped during a comparator decision at trtol = 20, which dac_steps caught.
+.option klu bypass=1
 .tran 50n 4.9m 0 1u
 
 .control
