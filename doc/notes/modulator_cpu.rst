@@ -1,16 +1,31 @@
 Modulator simulation time
 =========================
 
-The three long decks (modulator, agreement and wakeup) run with KLU and trtol = 20, without device bypass, at the
-configuration's reltol = 1e-4. Their cost is budgeted as a count, because timepoints repeat exactly and CPU seconds
-do not. Each deck counts the accepted transient timepoints after RST falls on its raw record, before linearize,
-divides them by the fast cycles after RST falls and prints timepoints_per_cycle. The architecture's budget of 150
-for the modulator deck at tt is not met, and ``target_modulator_cpu`` in signoff/pending holds it.
+The three long decks (modulator, agreement and wakeup) run with KLU and device bypass at the configuration's reltol
+= 1e-4 and the default trtol of 7. Their cost is budgeted as a count, because timepoints repeat exactly and CPU
+seconds do not. Each deck counts the accepted transient timepoints after RST falls on its raw record, before
+linearize, divides them by the fast cycles after RST falls and prints timepoints_per_cycle. The architecture's budget
+of 150 for the modulator deck at tt is not met, and ``target_modulator_cpu`` in signoff/pending holds it.
 
 Almost every timepoint of a cycle falls at the two CLK edges, where the clock block's cascades and the comparator's
 decision switch. In a 0.6 ms piece of the modulator deck at trtol = 40 (with bypass), 116 of the 145 timepoints of a
 cycle lay within 50 ns of an edge and about 10 were steps of the 1 us maximum, so a longer maximum step gains
-little. trtol is the lever, and the clock block's latches now set its limit.
+little. trtol is the lever, and the clock block's latches set its limit.
+
+Clock block with RC-timed phases
+--------------------------------
+
+The clock block that squares CLK and times its leads and non-overlap with RC delays (see the clock notes) separates
+the events of each edge by a few ns, which no longer share short steps. At the earlier options a 0.9 ms copy of the
+modulator deck took 362 timepoints a converting cycle against 279 with the clock block before it, and the whole deck
+at tt 359 (110,882 accepted, ``signoff sim`` of 42cb544). At trtol = 20 without bypass the whole deck at tt took 225
+a converting cycle, but the cap-select latch first_on_a (a dlxbn_1 with its gate high and its data unchanged) fell
+from 1.8 V to 0.3 V within one 0.33 ns step at 687.512 us, as the comparator began its decision, so cap A took -1
+where it held +1 and dac_step_spread_mv read 240 mV (``signoff sim`` of e04cffa merged with the step-control
+branch, the failing slow cycle found again in a 0.69 ms copy of the deck with the clock block's latch nodes saved).
+The fast corner of the same tree met every row at trtol = 20 (219 a cycle, 4.4 mV). The long decks are therefore
+back at the default trtol with bypass, the options under which the clock block of 42cb544 met every modulator row at
+tt with a DAC-step spread of 3.8 mV.
 
 Counts
 ------
@@ -117,7 +132,7 @@ The bit stream shows none of the first two. The modulator bench therefore prints
 the slow cycles after the wake-up of integrator 1's step less the DAC caps' share from the two bits of the cycle
 (project row ``dac_steps``, at most 60 mV). It reads 3.7 mV on a sound run at tt and 244 mV on the first failure.
 
-trtol = 20 is the largest setting tried at which no latch failed in any deck. At fast the whole modulator deck at
+With the clock block before the RC-timed one, trtol = 20 was the largest setting tried at which no latch failed in any deck. At fast the whole modulator deck at
 trtol = 20 and at trtol = 30 gave the same 296 bits after RST, v2 within 2.0 mV and v1 within 42 uV at every strobe,
 and every row of the bench was met in both (ngspice on the deck that signoff filled in for c93b1fa, option line
 changed, then ``python3 -m klover.measure modulator FOLDER``). At tt, where the first decision after RST is taken at
@@ -172,7 +187,8 @@ the options and stop time changed, CPU of the ngspice process):
      - wrong caps at 531.3 and 1125.0 us
 
 Reaching 150 at tt needs trtol near 40, so it waits for a clock block whose latches hold their state at that step
-control, as the comparator's decisions now do.
+control, as the comparator's decisions now do. The counts and results above were taken with the clock block before
+the RC-timed one.
 
 Earlier attempts
 ----------------
