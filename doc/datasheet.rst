@@ -215,22 +215,20 @@ supply current, PD high                           0.014 uA   at most 1 uA at fas
 Wake-up
 -------
 
-The wakeup bench holds PD high for 1 ms with CLK running and a zero input, releases it and runs for 1.2 ms. Both output common modes are strobed at the end of every P2, because switching ripple within a phase exceeds 10 mV. The final value is the mean of the last 16 strobes, and wake-up is the first strobe after which every strobe stays within 10 mV of it. During the 16 wake cycles the resets hold both outputs at VCM, which at tt lies 9 mV below the final common mode of integrator 1 and 16 mV below that of integrator 2. Both common modes step when the resets open, between 265 and 281 us after PD falls at tt. Integrator 2 is inside its band from the first strobe after that and integrator 1 from the third.
+The wakeup bench holds PD high for 1 ms with CLK running and a zero input, releases it and runs for 1.2 ms. Both output common modes are strobed at the end of every P2, because switching ripple within a phase exceeds 10 mV. The final value is the mean of the last 16 strobes, and wake-up is the first strobe after which every strobe stays within 10 mV of it. During the 16 wake cycles the resets hold both outputs at VCM, and both common modes step when the resets open.
 
 ================================  ========  ========  ========
-figure (wakeup)                   tt        slow      fast
+figure (wakeup, ci)               tt        slow      fast
 ================================  ========  ========  ========
-integrator 1 output, wake-up      312.4 us  296.8 us  296.8 us
-integrator 2 output, wake-up      281.2 us  265.5 us  281.2 us
-integrator 1 output, final        0.8959 V  0.8953 V  0.8968 V
-integrator 2 output, final        0.9033 V  0.9080 V  0.9035 V
+integrator 1 output, wake-up      296.8 us  296.8 us  281.2 us
+integrator 2 output, wake-up      281.2 us  281.2 us  281.2 us
+integrator 1 output, final        0.8966 V  0.8958 V  0.8974 V
+integrator 2 output, final        0.8944 V  0.8943 V  0.8926 V
 ================================  ========  ========  ========
-
-The ci run gave 312, 297 and 297 us for wake-up at tt, slow and fast.
 
 .. figure:: wakeup_tt.png
 
-   Output common modes of both integrators at the end of each P2 after PD falls, with the band of ±10 mV around each final value and the wake-up instant. Written by ``make wakeup`` (``signoff sim`` of the wakeup bench at tt, then ``python3 -m klover.plot_wakeup``) at commit 45358cb.
+   Output common modes of both integrators at the end of each P2 after PD falls, with the band of ±10 mV around each final value and the wake-up instant. Plotted by ``python3 -m klover.plot_wakeup`` from the tt record of the wakeup bench in the ci run.
 
 Noise and SNDR budget
 ---------------------
@@ -238,7 +236,7 @@ Noise and SNDR budget
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise row is an estimate. The noise bench takes .noise of the extracted first integrator and computes three input-referred terms: switch kT/C over both phases of Cs1 and the DAC caps, OTA1's wideband noise sampled at the end of each integration, and OTA1's in-band noise. Both OTA terms are referred to the input by (Cs1 + 2 Cdac + C_top) / Cs1, the capacitance that the top-plate switches take on and off the summing node over Cs1. The noise deck measures it in both phases, and the referral bench confirms it with a DC source in series with one OTA1 input (``doc/notes/model.rst``).
 
 ==========================  ============  ============  ============
-noise bench (referral)      tt            slow          fast
+noise bench (ci)            tt            slow          fast
 ==========================  ============  ============  ============
 switch kT/C                 22.76 uVrms   19.63 uVrms   26.58 uVrms
 OTA1 sampled wideband       7.52 uVrms    6.79 uVrms    8.72 uVrms
@@ -255,14 +253,14 @@ The SNDR budget (project row ``sndr_budget``) power-sums the ideal SQNR of the n
 ======================================  =========  =========  =========
 SNDR at -6 dBFS                         tt         slow       fast
 ======================================  =========  =========  =========
-budget, estimate (referral)             73.84 dB   74.20 dB   73.39 dB
-model, 4 records (referral)             73.80 dB   74.27 dB   73.27 dB
+budget, estimate (ci)                   73.84 dB   74.20 dB   73.39 dB
+model, 4 records (ci)                   73.63 dB   74.32 dB   73.24 dB
 ======================================  =========  =========  =========
 
 Real-number model
 -----------------
 
-The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.68, 74.08, 73.21 and 74.32 dB (referral).
+The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one integrator equation per phase. Its parameters come from block benches at the corner: the unit capacitors and the .noise spectrum of the extracted first integrator, the loop decks for gain and unity-gain frequency, full-scale steps for slew and swing, a comparator ramp, and the clock block's cap assignment over a 40-bit pattern. The model bench's sndr_db is the power mean of 4 fixed-seed records of a -6 dBFS, 70 Hz sine over 128000 fast cycles, measured on pair means, with the DAC caps 0.54% apart (three sigma of the kit's MIM mismatch) and shaping on. At tt the records gave 73.59, 73.42, 73.68 and 73.82 dB (ci).
 
 .. list-table:: Parameters extracted at tt (ci)
    :header-rows: 1
@@ -285,21 +283,21 @@ The model (``model/ks_modulator_model.sv``) runs in Icarus Verilog with one inte
      - 0.258 pF
    * - OTA DC gain
      - 10,390 (80.3 dB)
-     - 21,182 (86.5 dB)
+     - 10,650 (80.5 dB)
    * - closed-loop time constant
      - 0.372 us
      - 0.319 us
    * - slew rate, differential
      - 0.485 V/us
-     - 0.619 V/us
+     - 0.606 V/us
    * - output swing, differential
      - 1.645 V
      - 1.376 V
    * - noise
-     - kT/C 182 uV and sampled OTA 60.2 uV per slow sample, 0.0886 uV/sqrt(Hz) in band with a flicker corner of 2040 Hz (referral)
+     - kT/C 182 uV and sampled OTA 60.2 uV per slow sample, 0.0886 uV/sqrt(Hz) in band with a flicker corner of 2040 Hz
      - 249 uV per fast sample
 
-The comparator offset reads -0.05 mV at a resolution of 0.1 mV. The shaping table read from ks_clocks equals the rule (cap mask 6, next mask 150).
+The comparator offset reads +0.05 mV at a resolution of 0.1 mV. The shaping table read from ks_clocks equals the rule (cap mask 6, next mask 150).
 
 The runs below are too long for CI and use the fast corner's extracted set (model-runs). Each figure other than the long record is the power mean of 8 records of 128000 fast cycles. That set (``doc/model_parameters_fast.json``) was extracted before the OTA terms were referred by the switched capacitance, so its two OTA1 noise terms are about 1.4 times the present ones (97.1 against 69.8 uV of sampled noise per slow sample), and the runs have not been repeated.
 

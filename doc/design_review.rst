@@ -155,7 +155,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - T7
      - In ks_ota2 the cascode bias sink XNE ran at a VDS of 60 mV against a vdsat of 84 mV at slow, because its diode XDE (two 0.42/16 in series) ran at 9.5 uA per square.
      - minor
-     - XDE is one 1/16 device, the current density of OTA1's 4/16.
+     - XDE is one 1/16 device, the current density of OTA1's 4/16. vbp2 sits higher, so the pmos loads keep less VSD, and OTA2's DC gain in the model bench fell from 86.5 to 80.5 dB at tt, which integrator 2 can spare because its errors are shaped by the loop.
      - ``headroom`` prints the margin above vdsat of one unit of every group of both OTAs' bias branches, and ``ota1_bias_saturation`` and ``ota2_bias_saturation`` hold the smallest above zero at slow and fast. OTA1's XNE keeps only about 15 mV at slow, so it is the next device to watch when OTA1 is redrawn.
    * - T8
      - The switches bench timed the 1/0.15 gates on 0.3 pF while they drive Cs2 = 0.4 pF, and the minimum gates on 0.1 pF while integrator 1's drive its 0.25 pF refresh caps. With the bench's own worst Ron at slow, Ron C was 6.1% of the phase against the printed 2.45%.

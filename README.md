@@ -14,50 +14,17 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 
 ## Results
 
-`doc/datasheet.rst` is the reference for an integrator: pins and timing, operating conditions, every row with its source, area, power, wake-up, noise, the model and the planted faults. The table below follows it, and its figures come from these runs:
+`doc/datasheet.rst` is the reference for an integrator: pins and timing, operating conditions, every row at every corner with its source, area, power, wake-up, noise, the model and the planted faults. Its table of rows is written from the values of one CI run by `python3 -m klover.results_table`. The binding rows below follow it, from the same run.
 
 | run | command | commit |
 |---|---|---|
-| ci | `.ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations) | e72f87c |
-| referral | `signoff sim signoff/klover_sigma.toml BENCH` for the noise, referral and model benches at tt, slow and fast, pinned to two cores | 090b2cc |
-| agreement | `signoff sim signoff/klover_sigma.toml agreement` at slow and fast; at tt the record of the same command on a tree whose decks and model equal 090b2cc, worked out by the functions of 090b2cc | 090b2cc |
+| ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | CIHASH |
 
-The transistor benches run on the extracted first integrator (capacitance only) and the schematics of the other blocks, with junction areas and estimated wire loads, and the circuits are the same at all three commits. The margin is the distance to the limit at the worst corner that the row judges.
+| row (bench) | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|
+ROWS
 
-| figure (bench) | tt | slow | fast | limit | margin | source |
-|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 70 Hz, 1 to 250 Hz (`model`) | 73.80 dB | 74.27 dB | 73.27 dB | at least 72 dB | 1.27 dB | model, 090b2cc |
-| the same against the stretch row | 73.80 dB | 74.27 dB | 73.27 dB | at least 76 dB | missed by 2.73 dB | model, 090b2cc |
-| bit mean, model against transistors, three DC inputs (`agreement`) | 0.00063 | 0.00055 | 0.00074 | at most 0.01 | 0.0093 | transistors and model, e72f87c |
-| loop dynamics, model against transistors (`agreement`, project row) | 0.0245 | 0.0113 | 0.0365 | at most 0.11 | 0.074 | transistors and model, 090b2cc |
-| bitstream mean, +0.3 V DC (`modulator`) | 0.746 | 0.746 | 0.746 | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
-| the same, corrected for the state of integrator 1 | 0.7497 | 0.7497 | 0.7496 | | | transistors, e72f87c |
-| bitstream mean, 3 mismatch samples at tt (`modulator`) | 0.746 to 0.754 | | | 0.73 to 0.77 | 0.016 | transistors, e72f87c |
-| supply current while converting (`modulator`) | 17.0 uA | 12.6 uA | 23.2 uA | at most 60 uA at tt | 43.0 uA | transistors, e72f87c |
-| power-down current, clock running (`powerdown`) | | | 0.014 uA | at most 1 uA at fast | 0.986 uA | transistors, e72f87c |
-| wake-up to both output common modes within 10 mV (`wakeup`) | 312 us | 297 us | 297 us | at most 600 us | 288 us | transistors, e72f87c |
-| in-band input noise, 1 to 250 Hz, estimate (`noise`) | 25.8 uVrms | 22.8 uVrms | 29.5 uVrms | at most 40 uVrms | 10.5 uVrms | extracted, 090b2cc |
-| SNDR budget at -6 dBFS, estimate (`noise`, project row) | 73.84 dB | 74.20 dB | 73.39 dB | at least 73.0 dB | 0.39 dB | extracted, 090b2cc |
-| OTA1 noise referral, source in series over computed factor (`referral`, project row) | 0.9995 | 0.9985 | 0.9993 | 0.95 to 1.05 | 0.049 | extracted, 090b2cc |
-| OTA1 DC gain in integration-phase feedback (`loop1`) | 80.3 dB | 80.4 dB | 78.9 dB | at least 60 dB at slow | 20.4 dB | extracted, e72f87c |
-| OTA1 loop phase margin (`loop1`) | 85.4 deg | 92.8 deg | 84.7 deg | at least 60 deg | 24.7 deg | extracted, e72f87c |
-| integrator 1 CMFB phase margin (`loop1`) | 85.2 deg | 86.2 deg | 84.5 deg | at least 45 deg | 39.5 deg | extracted, e72f87c |
-| OTA2 loop phase margin (`loop2`) | 86.9 deg | 99.3 deg | 86.0 deg | at least 60 deg | 26.0 deg | schematic, e72f87c |
-| integrator 2 CMFB phase margin (`loop2`) | 84.3 deg | 85.6 deg | 83.6 deg | at least 45 deg | 38.6 deg | schematic, e72f87c |
-| bias start-up, PD release or supply ramp (`bias`) | 9.2 us | 11.1 us | 8.9 us | at most 100 us | 88.9 us | schematic, e72f87c |
-| OTA1 smallest output branch current, 30 seeds at fast (`headroom`) | | | 1.233 uA | at least 0.5 uA | 0.733 uA | schematic, e72f87c |
-| DAC cap A against B, three sigma of 30 seeds at tt (`dac_match`) | 0.094% | | | at most 0.54% | 0.446% | extracted, e72f87c |
-| DAC slot error (`slot_error`) | 0.00001% | 0.00001% | 0.00006% | at most 0.02% | 0.0199% | extracted, e72f87c |
-| input offset, worst of 30 mismatch samples at tt (`offset`, stretch) | 2.93 mV | | | at most 3 mV | 0.07 mV | transistors, e72f87c |
-| decimator bench failures and unknown outputs after reset (`logic`) | 0 and 0 | | | 0 | 0 | Icarus, e72f87c |
-| routing DRC and antenna violations of the decimator (`flow`) | 0 | | | 0 | 0 | OpenROAD, e72f87c |
-| worst hold slack of the decimator, 5% derate (`flow`) | | 0.216 ns | 0.178 ns | at least 0 | 0.178 ns | OpenROAD, e72f87c |
-
-The flow's slow and fast columns are the Liberty views ss_n40C_1v60 and ff_100C_1v95. The datasheet also gives every project row, the model's parameters and non-idealities, and the planted faults.
-
-The drawn integrator's own configuration (`signoff/ks_integrator1.toml`) ends in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, the planted layout fault is caught by LVS, and its phase margin row is met on the extracted netlist at tt, slow and fast. `klover_sigma.toml` ends in SIGNOFF OPEN, where every failed item stands in `signoff/pending`. The other project rows (summing-node common modes, clock timing, comparator decisions, switch settling, headroom) are all met; `build/signoff/klover_sigma/spec/table.md` lists them.
-
-The noise figure is an estimate from .noise and computed kT/C in three terms (switch kT/C over both phases, the OTA's wideband noise sampled at the end of each integration, and its in-band noise); at fast they are 26.6, 8.7 and 9.4 uVrms. The OTA terms are referred to the input by (Cs1 + 2 Cdac + C_top) / Cs1, 2.10 to 2.13 with the drawn top plates, which the referral bench confirms within 0.2%. ngspice has no periodic noise analysis, and its devices are silent in transient. The SNDR budget power-sums that estimate with the ideal SQNR of the netlist's loop gain. The model's figure stands beside it and adds finite gain, settling, clipping, shaped DAC mismatch, integrator 2 and the comparator offset.
+The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. `klover_sigma.toml` ends in SIGNOFF_KS and `ks_integrator1.toml` in SIGNOFF_INT1 in the ci run.
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
