@@ -405,20 +405,25 @@ Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the
 Open items
 ----------
 
-``signoff/pending`` lists what is not met. No binding row stands in it.
+``signoff/pending`` lists every item that is not met or not built, each with its reason and figures, and ``.ci/run`` prints it. No binding row stands in it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 74
+   :widths: 30 70
 
    * - Item
-     - Status
+     - Summary
    * - ``sndr_stretch``
-     - The 76 dB stretch row is missed on the model, 73.80 dB at tt, 74.27 dB at slow and 73.27 dB at fast (referral). The ideal loop gives 75.3 dB, and kT/C of the 1 pF sampling caps alone costs 1.7 dB against it at fast (model-runs).
+     - The 76 dB stretch row is out of reach with the specification's loop and 1 pF sampling caps.
    * - ``target_ota1_swing``
-     - With the outputs at 0.9 ± 0.25 V a side every device of OTA1's output stack keeps at least 15 mV above its vdsat at slow and fast. The architecture asked for 0.35 to 1.25 V a side.
-   * - ``target_modulator_cpu``
-     - The modulator deck takes about 1.27 times the CPU per converting cycle of the first cut, where half was asked. Three attempts are recorded in ``doc/notes/modulator_cpu.rst``. The CI run took 261 CPU-minutes of ngspice on a loaded 8-core machine, and a second clean-clone run of 1dbd742 with nothing beside it took 189, about 95 minutes on two cores of this speed, so a machine 1.3 times slower misses CI's 120 minutes.
+     - OTA1's output range is 0.9 ± 0.25 V a side against the architecture's 0.35 to 1.25 V.
+   * - ``target_modulator_cpu``, ``ci_two_cores``
+     - The long decks exceed the architecture's 150 timepoints a converting cycle, and CI does not fit 120 minutes on two cores.
    * - ``target_integrator1_area``
-     - The drawn ks_integrator1 covers 32,700 um2 against the 10,000 to 12,500 um2 estimated for 8.5 pF of MIM.
-
+     - The drawn ks_integrator1 is larger than the architecture's estimate.
+   * - ``ks_integrator2_drawn``, ``ks_comparator_drawn``, ``ks_bias_drawn``
+     - These blocks are not drawn yet, so their locked rows on extracted layouts have no configuration.
+   * - ``layout_summing_node_pair``
+     - The first integrator's summing nodes are routed unlike each other, and its capacitor map is not checked from the GDS.
+   * - ``wakeup_release_on_clock_edge``, ``architecture_bench_table``
+     - The wake-up deck releases PD on a clock edge, and the plan's bench table lacks the referral bench and the dynamics figure.

@@ -145,7 +145,7 @@ The plan was reviewed before circuit design, and the findings below were fixed i
    * - T5
      - A clean-clone .ci/run pinned to two cores took 81 of CI's 120 minutes. The modulator deck took 274 accepted timepoints per converting fast cycle, 235 of them within 50 ns of the CLK edges, trtol of 35 or more made the comparator decide wrongly at fast, and .ci/run added up ngspice's analysis time, which follows the wall clock.
      - serious
-     - A 34 fF MIM load on each latch output of the comparator slows its regeneration enough that decisions hold up to trtol 150, and the long decks run at trtol 20 without device bypass. trtol 30 and 40 were tried and rejected because held latches of the clock block lost their state. The clock block of T1 and T2 separates the events of each edge by a few ns, which costs timepoints. The budget of 150 timepoints a cycle is not met (``target_modulator_cpu``).
+     - Not met. A 34 fF MIM load on each latch output of the comparator slows its regeneration enough that decisions hold up to trtol 150. With the former clock block trtol 20 kept every row (190.7 timepoints a cycle at tt), and 30 and 40 were rejected because held latches of the clock block lost their state. The clock block of T1 and T2 separates the events of each edge by a few ns, which costs timepoints, and at trtol 20 one of its held cap-select latches flipped during a comparator decision, so the long decks keep the default trtol with device bypass. Neither the budget of 150 timepoints a cycle (``target_modulator_cpu``) nor CI within 120 minutes on two cores (``ci_two_cores``) is met.
      - The modulator, agreement and wakeup decks print ``timepoints_per_cycle``. ``comparator`` checks decisions at trtol 40 and 80 (``comparator_step_control``), and the modulator bench checks every slow cycle's DAC step (``dac_steps``), which a flipped shaping latch fails. ``.ci/run`` prints each run's accepted timepoints and the CPU of the whole process tree, and the README gives the wall time of a clean-clone run pinned to two cores.
    * - T6
      - In the drawn ks_integrator1, sump and sumn run in different channels: the extracted tail couples 22.1 fF to sump and 14.2 fF to sumn, and RST 4.45 fF to sumn against 0.18 fF to sump. Swapping units of A and B without changing their counts passes DRC, LVS and extraction. The area is 32,700 um2 and OTA1 has no guard ring.
