@@ -340,29 +340,28 @@ The added noise of every row, summed onto the ideal loop's own, predicts 73.36 d
 Agreement of model and transistors
 ----------------------------------
 
-The agreement bench runs one transistor transient of 3.38 ms at each corner, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window. Run alone on the machine at tt (``signoff sim`` of 65c8ba6) the transistor part took 486 CPU-s, about half of one modulator run. In the loaded CI run the whole bench at tt, block decks included, took 1290 CPU-s against 1562 CPU-s for the modulator run at tt.
+The agreement bench runs one transistor transient of 3.38 ms at each corner, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window.
 
 ==========  ===================  ===================  ===================
-input       tt: transistors,     slow: transistors,   fast: transistors,
+input (ci)  tt: transistors,     slow: transistors,   fast: transistors,
             model                model                model
 ==========  ===================  ===================  ===================
-+0.3 V      0.74943, 0.75006     0.74951, 0.75006     0.74933, 0.75007
--0.25 V     0.29209, 0.29176     0.29203, 0.29176     0.29215, 0.29177
-+0.01 V     0.50842, 0.50838     0.50837, 0.50837     0.50843, 0.50844
++0.3 V      0.74942, 0.75006     0.74951, 0.75006     0.74932, 0.75007
+-0.25 V     0.29205, 0.29176     0.29202, 0.29176     0.29207, 0.29177
++0.01 V     0.50839, 0.50838     0.50838, 0.50837     0.50837, 0.50843
 ==========  ===================  ===================  ===================
 
-``model_agreement`` is the largest difference at each corner: 0.00063 at tt, 0.00055 at slow and 0.00074 at fast (ci, and the same in the agreement run), against at most 0.01.
+``model_agreement`` is the largest difference at each corner: 0.00064 at tt, 0.00055 at slow and 0.00075 at fast (ci), against at most 0.01.
 
-A corrected mean follows from integrator 1's charge balance alone, so the bench also compares the loop's dynamics in the same windows, read where integrator 2 and the comparator sample them: the rms of v1 and the mean step of v2 (model over transistors, less one) and the mean of v2 (difference over the 0.6 V reference). ``model_dynamics`` takes the largest magnitude of the three and allows 0.11. With Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model gives at least 0.56, 0.150 and 0.188 against the correct model, and 0.57, 0.158 and 0.203 against the transistor records of this run, while the correct model stays within 0.076 over 20 seeds (``doc/notes/model.rst``).
+A corrected mean follows from integrator 1's charge balance alone, so the bench also compares the loop's dynamics in the same windows, read where integrator 2 and the comparator sample them: the rms of v1 and the mean step of v2 (model over transistors, less one) and the mean of v2 (difference over the 0.6 V reference). ``model_dynamics`` takes the largest magnitude of the three and allows 0.11. With Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model gives at least 0.56, 0.150 and 0.188 against the correct model, and 0.57, 0.158 and 0.203 against the transistor records of commit 090b2cc, while the correct model stays within 0.076 over 20 seeds (``doc/notes/model.rst``).
 
 ==================================  ===================  ===================  ===================
-agreement run                       tt                   slow                 fast
+agreement (ci)                      tt                   slow                 fast
 ==================================  ===================  ===================  ===================
-rms of v1, transistors and model    145.2, 141.7 mV      141.8, 141.5 mV      147.8, 142.4 mV
-mean step of v2                     114.6, 115.1 mV      114.1, 115.1 mV      115.2, 114.7 mV
-mean of v2                          9.7, -4.4 mV         3.2, -3.6 mV         12.6, -1.6 mV
-``dynamics_difference``             0.0245               0.0113               0.0365
-transistor transient                59,255 timepoints    63,259 timepoints    56,195 timepoints
+rms of v1, transistors and model    149.8, 141.7 mV      142.7, 141.5 mV      147.7, 142.4 mV
+mean step of v2                     114.8, 115.1 mV      113.7, 115.1 mV      116.0, 114.7 mV
+mean of v2                          11.7, -2.9 mV        1.2, -3.6 mV         5.0, -0.1 mV
+``dynamics_difference``             0.054                0.012                0.036
 ==================================  ===================  ===================  ===================
 
 Decimator logic and flow
@@ -370,7 +369,7 @@ Decimator logic and flow
 
 The logic bench compiles the decimator and its self-checking testbench with Icarus around the model with its ideal default parameters. It found no failure and no unknown output bit after reset, and each of the 1066 words compared equals the exact sinc3 of its own pair means. On the -6 dBFS sine the SNDR of DATA is 81.52 dB, equal to that of the exact sinc3 of the same pair means, against 75.94 dB on the pair means at 32 kHz. The sinc3's droop removes shaped noise near 250 Hz, so DATA is compared with the exact sinc3 and not with the pair-mean figure.
 
-The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5% derate, and times the routed design with the slow and fast Liberty views alone. It reports no routing DRC or antenna violation and the slacks in the table above. Synthesis gives 1419 cells, placed as 14,408 um2 of cells at 45% utilisation. The flow took 2.7 to 3.2 minutes of wall time.
+The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5% derate, and times the routed design at the kit's slowest view for setup (ss_n40C_1v28) and its fastest for hold (ff_n40C_1v95), each chosen from the delays of the decimator's own cells (``rtl/README.md``). In the ci run it reports no routing DRC or antenna violation, 7759.39 ns of setup slack at the slow view and 0.227 ns of hold slack at the fast view (1.381 ns at the slow one). Synthesis gives 1419 cells, placed as 14,408 um2 of cells at 45% utilisation. The flow took 5.7 minutes of wall time beside the other benches.
 
 Planted faults
 --------------
