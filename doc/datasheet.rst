@@ -130,7 +130,7 @@ The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors an
 Results
 -------
 
-Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The circuits and the decks of the transistor benches are the same at every commit named here.
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents and plots only.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -140,32 +140,14 @@ Each figure comes from one of the runs below. The transistor benches run on the 
      - Command
      - Commit
    * - ci
-     - ``.ci/run`` on a clean clone with an empty HOME (``signoff run`` on both configurations)
-     - e72f87c
-   * - wakeup
-     - ``signoff sim signoff/klover_sigma.toml wakeup --corner slow,fast --samples 0 -j 1`` and ``make wakeup`` (tt)
-     - 0683c81, 45358cb (tt)
-   * - blocks
-     - ``signoff sim signoff/klover_sigma.toml headroom switches comparator clocks slot_error --corner tt,slow,fast --samples 0 -j 1``
-     - 0683c81
-   * - clocks
-     - ``taskset -c 0,1 signoff sim signoff/klover_sigma.toml BENCH --corner CORNER --samples 0``, one run for each of clocks, clocks_heavy and clocks_slow_edges at tt, slow and fast
-     - 42cb544
-   * - mismatch
-     - ``signoff sim signoff/klover_sigma.toml headroom --corner fast --samples 30 -j 1``
-     - 0683c81
+     - ``.ci/run`` on a clean clone with an empty HOME and CI=true, under ``taskset -c 2-7`` (``signoff run`` on both configurations with six jobs)
+     - 629905d
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0
-   * - referral
-     - ``signoff sim signoff/klover_sigma.toml BENCH --corner tt`` and ``--corner slow,fast --samples 0 -j 1`` for the noise, referral and model benches, pinned to two cores
-     - 090b2cc
-   * - agreement
-     - ``signoff sim signoff/klover_sigma.toml agreement --corner slow,fast --samples 0 -j 1``; at tt the record of the same command on a tree whose decks and model equal 090b2cc, its figures worked out by the functions of 090b2cc
-     - 090b2cc
-   * - faults
-     - each patch of ``tests/faults/`` applied to a copy of the tree, then ``signoff sim signoff/klover_sigma.toml bias --corner tt,slow,fast --samples 0 -j 1``, ``python3 -m klover.logic build/logic``, or ``make layout`` and ``signoff run signoff/ks_integrator1.toml --only lvs``
-     - 45358cb
+   * - hand faults
+     - each patch of ``tests/faults/`` applied to a copy of the tree, then the bench that catches it, for the figures with the fault
+     - 45358cb, 65c8ba6
 
 Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of ``signoff/klover_sigma.toml`` (the project's own, marked project) is given below with the value of the ci run at each corner that the row judges. A row judged at one corner has an empty cell at the others, and a mismatch row gives its samples' range and statistic. The table is written by ``python3 -m klover.results_table`` from the ci run's ``spec/values.csv`` and is not edited by hand. Rows that stand in ``signoff/pending`` and have no value are left out.
 
@@ -173,11 +155,11 @@ Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of `
 
 The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
-The ci run met the four groups of modulator rows at every corner, and their figures were not kept with the run. The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above.
+The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in INT1_VERDICT in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. ``klover_sigma.toml`` ended in KS_VERDICT.
 
 .. figure:: modulator_tt.png
 
-   v1, v2 and BIT at tt over 48 fast cycles from the start of the averaging window of the modulator bench (+0.3 V DC, extracted ks_integrator1). Plotted by ``python3 -m klover.plot`` from the tt record of the clean-clone CI run of 3df0f7f, whose circuits and modulator deck are those of e72f87c.
+   v1, v2 and BIT at tt over 48 fast cycles from the start of the averaging window of the modulator bench (+0.3 V DC, extracted ks_integrator1). Plotted by ``python3 -m klover.plot`` from the tt record of the ci run.
 
 Area
 ----
