@@ -81,10 +81,10 @@ def cells(row, found):
     by_corner = {corner: [] for corner in CORNERS}
     mismatch = []
     for where, value in found:
-        corner = where.split(",")[0].strip()
+        corner = where.replace(",", " ").split()[0] if where.strip() else ""
         if corner not in by_corner:
             raise ResultsError(f"row {row['name']} has a value at an unknown place {where!r}")
-        if "," in where:
+        if where.strip() != corner:
             mismatch.append((where, value))
         else:
             by_corner[corner].append(value)
@@ -98,7 +98,10 @@ def cells(row, found):
         else:
             columns.append(f"{number(min(found_here))} to {number(max(found_here))}")
     if mismatch:
-        places = sorted({where for where, _ in mismatch})
+        # one statistic stands for its samples, otherwise the samples are counted
+        statistics = sorted({where for where, _ in mismatch if "," in where})
+        samples = {where for where, _ in mismatch if "," not in where}
+        places = statistics + ([f"{len(samples)} samples"] if samples else [])
         low, high = min(value for _, value in mismatch), max(value for _, value in mismatch)
         span = number(low) if low == high else f"{number(low)} to {number(high)}"
         columns.append(f"{span} ({'; '.join(places)})")
@@ -125,6 +128,8 @@ def table(rows, values, run, pending):
             continue
         name = row["name"] + ("" if row["locked"] else " (project)")
         about = row.get("about", row["figure"]).split(";")[0]
+        if row.get("unit"):
+            about += f" ({row['unit']})"
         lines.append(f"   * - {name}")
         lines.append(f"     - {about}")
         lines += [f"     - {cell}" for cell in cells(row, found)]

@@ -33,11 +33,11 @@ VALUES = """row,where,value,unit,netlist
 mean,tt,0.746,,configured
 mean,slow,0.7461,,configured
 mean,fast,0.745,,configured
-mean,"tt, sample 1",0.754,,configured
-mean,"tt, sample 2",0.748,,configured
+mean,tt sample 1,0.754,,configured
+mean,tt sample 2,0.748,,configured
 gap,tt,3.2,ns,configured
 gap,fast,2.5,ns,configured
-offset,"tt, every sample of 30",2.93,mV,configured
+offset,"tt, 3sigma of 30 samples",2.93,mV,configured
 """
 
 
@@ -58,9 +58,9 @@ def test_locked_rows_first_with_their_corners(files):
     lines = text.splitlines()
     mean = lines.index("   * - mean")
     assert lines[mean + 2:mean + 7] == ["     - 0.746", "     - 0.7461", "     - 0.745",
-                                        "     - 0.748 to 0.754 (tt, sample 1; tt, sample 2)", "     - 0.73 to 0.77"]
+                                        "     - 0.748 to 0.754 (2 samples)", "     - 0.73 to 0.77"]
     gap = lines.index("   * - gap (project)")
-    assert lines[gap + 1:gap + 4] == ["     - smallest non-overlap", "     - 3.2", "     - "]
+    assert lines[gap + 1:gap + 4] == ["     - smallest non-overlap (ns)", "     - 3.2", "     - "]
     assert "     - at most 3 mV, stretch" in lines
     assert "ci run" in lines[0]
 

@@ -38,15 +38,25 @@ ks_integrator1 covers 32,700 um2 (signoff's `ks_integrator1.area_um2`), of which
 
 ## Decimator
 
-ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the pair means with a sinc3 by 128, giving 22-bit words at 500 Hz with VALID raised 385 fast cycles after the first pair that ends after its 40-cycle wake wait. Its self-checking Icarus bench (`logic`) runs around the real-number model with its ideal default parameters and finds every word equal to the exact sinc3 of its own pair means, 81.5 dB of SNDR on DATA against 75.9 dB on the pair means at -6 dBFS. The stock OpenROAD flow (`flow`) routes it on sky130hd with no DRC or antenna violation, and with 0.18 ns of hold slack at fast and 0.22 ns at slow under the 5% derate. `rtl/README.md` gives its ports, timing and results.
+ks_decimator (rtl/) averages each cycle-A and cycle-B bit pair and filters the pair means with a sinc3 by 128, giving 22-bit words at 500 Hz with VALID raised 385 fast cycles after the first pair that ends after its 40-cycle wake wait. Its self-checking Icarus bench (`logic`) runs around the real-number model with its ideal default parameters and finds every word equal to the exact sinc3 of its own pair means, 81.5 dB of SNDR on DATA against 75.9 dB on the pair means at -6 dBFS. The stock OpenROAD flow (`flow`) routes it on sky130hd with no DRC or antenna violation, and with 0.227 ns of hold slack at the kit's fastest view (ff_n40C_1v95) under the 5% derate. `rtl/README.md` gives its ports, timing and results.
 
 ## Simulation time
 
-The CI run above (clean clone of e72f87c) took 50 minutes of wall time and 261 CPU-minutes of ngspice on 8 cores, while model runs and single benches of this release were running beside it on the same machine, which raised every CPU time. Its six modulator runs took 1020 to 1630 CPU-s each, its three wake-up runs 472 to 567 CPU-s, the agreement bench 1157 to 1407 CPU-s a corner (each within the modulator run of its corner), the model bench 310 to 327 CPU-s a corner, and the toggle fault 201 to 221 CPU-s a corner. Run alone side by side at tt on one machine, the modulator deck took 999 CPU-s against 833 CPU-s for the deck of commit e1dd74d, about 1.27 times its CPU per converting cycle, where the second review asked for half. A second clean-clone run, of 1dbd742 (documents and the command benches' environment reading changed), with nothing else on the machine, gave the same figures in 38 minutes of wall time and 189 CPU-minutes of ngspice, with modulator runs of 889 to 1165 CPU-s and agreement runs of 870 to 992 CPU-s. On two cores of this speed that is about 95 minutes of ngspice alone, so a machine 1.3 times slower, or three times slower as machines here have been, would miss CI's 120 minutes. `doc/notes/modulator_cpu.rst` records the three attempts, and the target stands in `signoff/pending`.
+Almost all of CI's time goes to the three long transistor decks (modulator at three corners and three mismatch samples, agreement and wake-up at three corners). Each prints `timepoints_per_cycle`, its accepted timepoints after RST falls over the fast cycles after RST falls, and `.ci/run` prints every run's accepted timepoints and the CPU of its whole process tree.
+
+| figure | value | run |
+|---|---|---|
+| modulator deck, timepoints a converting cycle | 361 at tt, 364 at slow, 357 at fast | ci |
+| wake-up deck, timepoints a converting cycle | 376 at tt, 378 at slow, 368 at fast | ci |
+| ci run, wall time on six cores | CI8_WALL | ci |
+| ci run, CPU of the process tree | CI8_CPU | ci |
+| clean-clone run pinned to two cores | PINNED | pinned |
+
+The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of PINNED_COMMIT beside the ci run. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control one of its held latches flipped (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met, with its reason: the SNDR stretch row, which the model misses, and the architecture targets that the design misses (OTA1 output swing, modulator CPU, integrator 1 area). No binding row stands in it. `.ci/run` prints the list and the CPU time and accepted timepoints of every ngspice run.
+`signoff/pending` lists every row, part and fault that is not met or not built, with its reason, and `.ci/run` prints it. No binding row stands in it. The datasheet's last section summarises it.
 
 ## Pins
 
