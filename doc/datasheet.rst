@@ -155,7 +155,7 @@ Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of `
 
 The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
-The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in INT1_VERDICT in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. ``klover_sigma.toml`` ended in KS_VERDICT.
+The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
 
 .. figure:: modulator_tt.png
 
@@ -356,7 +356,7 @@ The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. In the CI run (ci) signoff's faults check caught all three of ``klover_sigma.toml`` and the one of ``ks_integrator1.toml``. The figures in the last column come from the patches applied by hand to a copy of the tree, as the runs table says.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. In the ci run signoff's faults check caught all three of ``klover_sigma.toml`` and the one of ``ks_integrator1.toml``. The figures in the last column come from that check where it prints them, and otherwise from the hand-faults runs of the runs table, in which each patch was applied to a copy of the tree.
 
 .. list-table::
    :header-rows: 1
@@ -369,19 +369,19 @@ Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the
    * - ``bias_startup_open``
      - The drain of the start-up injection device of ks_bias is left on a net of its own, so the beta multiplier cannot leave its zero-current state.
      - ``bias_startup``
-     - 190.5 us at tt, 171.6 us at fast, no value at slow (faults)
+     - no value at slow (ci); 190.5 us at tt and 171.6 us at fast (hand faults)
    * - ``toggle_xor_for_xnor``
      - The shaping toggle in ks_clocks takes an xor2 for the xnor2, so the A-B mismatch is no longer shaped.
      - ``sndr``
-     - next mask 105, 59.5 dB at tt (model bench on a patched copy of 65c8ba6)
+     - 59.88 dB at tt, 59.88 to 59.93 dB over the corners (ci); next mask 105 (hand faults)
    * - ``dac_unit_in_wrong_cap``
      - One p-side unit of DAC cap A is typed as cap B in the array map, so A keeps one unit and B gets three.
      - LVS of ``signoff/ks_integrator1.toml``
-     - netgen finds cap A at 121.66 um2 and cap B at 364.98 um2 of MIM against 243.32 um2 each (faults)
+     - netgen finds cap A at 121.66 um2 and cap B at 364.98 um2 of MIM against 243.32 um2 each (hand faults)
    * - ``pairs_on_wrong_cycle_a_level``
      - ks_decimator pairs each cycle-B bit with the next cycle-A bit.
      - ``logic_bench``
-     - 3189 failures, SNDR of DATA 50.0 dB (faults)
+     - 3189 failures (ci), SNDR of DATA 50.0 dB (hand faults)
 
 Open items
 ----------

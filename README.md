@@ -18,13 +18,37 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 
 | run | command | commit |
 |---|---|---|
-| ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | CIHASH |
+| ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | 629905d |
 
 | row (bench) | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
-ROWS
+| sndr (`model`) | 73.63 dB | 74.32 dB | 73.24 dB | at least 72 dB | model |
+| noise (`noise`) | 25.78 uVrms | 22.78 uVrms | 29.5 uVrms | at most 40 uVrms | extracted, estimate |
+| bitstream_mean (`modulator`) | 0.7461 | 0.7461 | 0.7461 | 0.73 to 0.77 | transistors |
+| ota1_gain (`loop1`) |  | 80.41 dB |  | at least 60 dB | extracted |
+| ota1_phase_margin (`loop1`) |  | 92.75 deg |  | at least 60 deg | extracted |
+| supply_current (`modulator`) | 17.02 uA |  |  | at most 60 uA | transistors |
+| powerdown_current (`powerdown`) |  |  | 0.0142 uA | at most 1 uA | transistors |
+| wakeup (`wakeup`) | 296.8 us | 296.8 us | 281.1 us | at most 600 us | transistors |
+| model_agreement (`agreement`) | 0.0006413 | 0.0005485 | 0.0007501 | at most 0.01 | transistors and model |
+| function_typical (`modulator`) | 0.7461 |  |  | 0.73 to 0.77 | transistors |
+| function_mismatch (`modulator`) | 0.7461 to 0.75 (3 mismatch samples) |  |  | 0.73 to 0.77 | transistors |
+| loop1_stability (`loop1`) | 85.44 deg | 92.75 deg | 84.69 deg | at least 60 deg | extracted |
+| loop1_cm_stability (`loop1`) | 85.17 deg | 86.2 deg | 84.53 deg | at least 45 deg | extracted |
+| loop2_stability (`loop2`) | 86.86 deg | 100.3 deg | 86.04 deg | at least 60 deg | schematic |
+| loop2_cm_stability (`loop2`) | 82.07 deg | 83.34 deg | 81.44 deg | at least 45 deg | schematic |
+| bias_startup (`bias`) | 9.167 us | 11.12 us | 8.888 us | at most 100 us | schematic |
+| logic_bench (`logic`) | 0 |  |  | at most 0 | Icarus |
+| logic_reset (`logic`) | 0 |  |  | at most 0 | Icarus |
+| flow_violations (`flow`) | 0 |  |  | at most 0 | OpenROAD |
+| flow_setup_slow (`flow`) | 7759 ns |  |  | at least 0 ns | OpenROAD |
+| flow_hold_slow (`flow`) | 1.381 ns |  |  | at least 0 ns | OpenROAD |
+| flow_setup_fast (`flow`) | 7762 ns |  |  | at least 0 ns | OpenROAD |
+| flow_hold_fast (`flow`) | 0.2271 ns |  |  | at least 0 ns | OpenROAD |
+| sndr_stretch (`model`) | 73.63 dB | 74.32 dB | 73.24 dB | at least 76 dB, stretch | model |
+| offset (`offset`) | 0.0636 to 3.619 (30 mismatch samples, every one) |  |  | at most 3 mV, stretch | transistors |
 
-The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. `klover_sigma.toml` ends in SIGNOFF_KS and `ks_integrator1.toml` in SIGNOFF_INT1 in the ci run.
+The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Both `klover_sigma.toml` and `ks_integrator1.toml` end in SIGNOFF PASS in the ci run, and the four planted faults are caught. The offset row, a stretch row, is missed by 3 of its 30 samples (worst 3.62 mV).
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
@@ -48,11 +72,11 @@ Almost all of CI's time goes to the three long transistor decks (modulator at th
 |---|---|---|
 | modulator deck, timepoints a converting cycle | 361 at tt, 364 at slow, 357 at fast | ci |
 | wake-up deck, timepoints a converting cycle | 376 at tt, 378 at slow, 368 at fast | ci |
-| ci run, wall time on six cores | CI8_WALL | ci |
-| ci run, CPU of the process tree | CI8_CPU | ci |
-| clean-clone run pinned to two cores | PINNED | pinned |
+| ci run, wall time on six cores | 4259 s (71 minutes) | ci |
+| ci run, CPU of the process tree | 353.1 CPU-minutes | ci |
+| clean-clone run pinned to two cores | stopped after 104 minutes with 16 of the 141 bench runs of `klover_sigma.toml` done (the model and noise benches, the modulator at three corners, the wake-up deck and two agreement runs); at least 177 minutes in all (353.1 CPU-minutes over two cores) | pinned |
 
-The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of PINNED_COMMIT beside the ci run. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control one of its held latches flipped (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`.
+The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control one of its held latches flipped (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`.
 
 ## Open items
 
