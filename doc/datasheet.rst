@@ -50,7 +50,7 @@ Pins and timing
      - 1.2 V and 0.6 V references
    * - CLK
      - in
-     - 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%)
+     - 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%). In ngspice, build a CLK edge longer than 2 ns from pulse sources in series, each adding a segment of at most 2 ns (``benches/clocks_slow_edges.sp`` shows the construction), because along a straight ramp the step control lets flip-flops and latches of ks_clocks change state, and the modulator then appears to miss its wake count or slip CYCLE_A.
    * - PD
      - in
      - power-down, active high, asynchronous. It must be high while VDD ramps.
@@ -184,7 +184,7 @@ The macro has not been placed, so it has no measured area. As an estimate only, 
 Supply current and power
 ------------------------
 
-The modulator's supply current covers the bias, both integrators, the comparator and the clock block while converting +0.3 V. The power is the current times VDD at the corner. The reference pins and the decimator are not included, and the decimator's power was not simulated.
+The modulator's supply current covers the bias, both integrators, the comparator and the clock block while converting +0.3 V. The power is the current times VDD at the corner. The PD-high figure is that of the powerdown deck, with the clock running and CLK edges of 2 ns (0 to 100%); slower edges add the short-circuit current of the CLK input inverter, which conducts through every edge while PD is high. The reference pins and the decimator are not included, and the decimator's power was not simulated.
 
 ==========================  =========  =========  =========  ====================
 figure (ci)                 tt         slow       fast       limit

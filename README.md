@@ -28,7 +28,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | ota1_gain (`loop1`) |  | 80.41 dB |  | at least 60 dB | extracted |
 | ota1_phase_margin (`loop1`) |  | 92.75 deg |  | at least 60 deg | extracted |
 | supply_current (`modulator`) | 17.02 uA |  |  | at most 60 uA | transistors |
-| powerdown_current (`powerdown`) |  |  | 0.0142 uA | at most 1 uA | transistors |
+| powerdown_current (`powerdown`) |  |  | 0.0142 uA | at most 1 uA | transistors, 2 ns CLK edges (slower edges draw more) |
 | wakeup (`wakeup`) | 296.8 us | 296.8 us | 281.1 us | at most 600 us | transistors |
 | model_agreement (`agreement`) | 0.0006413 | 0.0005485 | 0.0007501 | at most 0.01 | transistors and model |
 | function_typical (`modulator`) | 0.7461 |  |  | 0.73 to 0.77 | transistors |
@@ -89,7 +89,7 @@ The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, who
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | ±0.6 V differential full scale, common mode (VREFP + VREFN)/2 ± 50 mV, driven through up to 1 kΩ a side |
 | VREFP, VREFN | analog in | 1.2 V and 0.6 V |
-| CLK | in | 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%) |
+| CLK | in | 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%); for slow edges in simulation see the datasheet's CLK pin |
 | PD | in | power-down, active high, asynchronous; must be high while VDD ramps |
 | BIT | out | bitstream, 1 for positive, valid from 50 ns after each rising CLK edge |
 | CYCLE_A | out | high during the first fast cycle of each slow cycle; a decimator averages each cycle-A and cycle-B bit pair |
