@@ -50,7 +50,7 @@ Pins and timing
      - 1.2 V and 0.6 V references
    * - CLK
      - in
-     - 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%). In ngspice, build a CLK edge longer than 2 ns from pulse sources in series, each adding a segment of at most 2 ns (``benches/clocks_slow_edges.sp`` shows the construction), because along a straight ramp the step control lets flip-flops and latches of ks_clocks change state, and the modulator then appears to miss its wake count or slip CYCLE_A.
+     - 64 kHz, 50% duty, edges of 1 to 50 ns (10 to 90%). In ngspice, build a CLK edge longer than 2 ns from pulse sources in series, each adding a segment of at most 2 ns (``benches/clocks_slow_edges.sp`` shows the construction with 16 sources for the clock block alone; for the modulator, a 50 ns edge, 62.5 ns from 0 to 100%, takes 32), because along a straight ramp the step control lets flip-flops and latches of ks_clocks change state, and the modulator then appears to miss its wake count or slip CYCLE_A.
    * - PD
      - in
      - power-down, active high, asynchronous. It must be high while VDD ramps.
