@@ -2,7 +2,7 @@ Modulator simulation time
 =========================
 
 The three long decks (modulator, agreement and wakeup) run with KLU and device bypass at the configuration's reltol
-= 1e-4 and the default trtol of 7. Their cost is budgeted as a count, because timepoints repeat exactly and CPU
+= 1e-4 and the default trtol of 7. The shaping deck of the block decks runs with KLU and device bypass as well. Their cost is budgeted as a count, because timepoints repeat exactly and CPU
 seconds do not. Each deck counts the accepted transient timepoints after RST falls on its raw record, before
 linearize, divides them by the fast cycles after RST falls and prints timepoints_per_cycle. The architecture's budget
 of 150 for the modulator deck at tt is not met, and ``target_modulator_cpu`` in signoff/pending holds it.
@@ -237,6 +237,81 @@ The parameter set in parameters.json is the same to the six digits that the mode
 comparator offset, which moved from -0.05 to +0.05 mV with the comparator's loads. On the first comparator the
 comparator ramp gave -0.05 mV at both maximum steps, and the loaded one gives +0.05 mV at both. The shaping deck at
 the long decks' trtol = 40 took 8,439 timepoints with the same masks (6 and 150), but at 30 it lost a latch state
-(see above), so it keeps the configuration's options. The two integrator decks hold a 20 ns maximum step for the
+(see above), so it keeps the configuration's step control. It now runs with KLU and device bypass, which gave the same masks
+at tt in 330 against 563 CPU-s side by side (ngspice on the deck that the agreement bench filled in for 2d9c749), and
+the same model SNDR as the ci run at slow and fast (74.32 and 73.245 dB, ``signoff sim`` of the model bench). The two
+integrator decks hold a 20 ns maximum step for the
 slope of a slewing output: trtol = 40 saved only 979 of the 21,445 timepoints of model_int1 and moved the slew rate
 from 0.485115 to 0.485675 V/us, so they keep their options too.
+
+Step control on 2d9c749
+-----------------------
+
+On this session's machine (eight cores at 2.0 GHz) a ``signoff sim`` of the modulator bench at tt did not finish
+within the bench's 40-minute time-out, and the CI run of 2d9c749 ended SIGNOFF FAIL on spec after 6002 s. The
+settings below were tried on 0.9 ms pieces of the modulator deck at tt (signoff's run.sp, stop time and saves
+changed), run side by side in two batches of six, CPU from /usr/bin/time. CPU is given as a ratio to the reference
+of the same batch (576 and 642 CPU-s). The result compares the bits, v1 and v2 at every P1 edge with the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (all with klu bypass=1)
+     - Per converting cycle
+     - Iterations
+     - CPU ratio
+     - Result
+   * - default (reference)
+     - 364.7
+     - 122,577
+     - 1
+     - DAC-step spread 0.13 mV
+   * - trtol=20
+     - 229.1
+     - 88,312
+     - 0.71
+     - the wake count ran on: RST fell at 453.1 us against 281.3 us
+   * - method=gear
+     - 517.8
+     - 156,083
+     - 1.33
+     - same bits
+   * - method=gear trtol=20
+     - 352.4
+     - 122,495
+     - 0.98
+     - same bits
+   * - method=gear trtol=40
+     - 262.7
+     - 103,171
+     - 0.79
+     - two bits part from the first decision after RST, taken at v2 = 0
+   * - chgtol=1e-15 trtol=20
+     - 459.9
+     - 144,648
+     - 1.17
+     - two bits part from the first decision after RST
+   * - chgtol=1e-16 trtol=40
+     - 465.7
+     - 133,598
+     - 1.10
+     - same bits
+   * - chgtol=1e-15 trtol=40
+     - 273.6
+     - 94,676
+     - 0.77
+     - same bits, v1 within 0.41 mV and v2 within 4.2 mV, DAC-step spread 0.10 mV
+
+The default charge tolerance of 1e-14 C is more than the whole charge of a kit latch's internal node, so the step
+control does not look at those nodes; at 1e-15 C it does, and the 0.9 ms piece kept every latch at trtol = 40. The
+whole modulator bench at fast with chgtol = 1e-15 and trtol = 40 (``signoff sim`` of 2d9c749 with that option line)
+lost the wake count: RST never fell in 4.9 ms (47,625 accepted timepoints). The runs at tt, slow and the three
+mismatch samples were stopped before they ended. The modulator deck therefore keeps the default step control.
+
+The whole agreement and wake-up benches at tt at reltol = 1e-3 (``signoff sim``, option line of the deck changed)
+missed their rows: mean_difference 0.0155 against 0.01, model_dynamics 0.159 against 0.11, and wake_final_span
+2.22 mV against 2 mV, where reltol = 1e-4 gives 1.08 mV. The wake-up deck took 125 timepoints a converting cycle
+against 376.
+
+The time-outs of the modulator, agreement and wake-up benches are now 90, 90 and 45 minutes. They are not budgets:
+the budget stays the count of timepoints.
