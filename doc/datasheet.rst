@@ -130,7 +130,7 @@ The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors an
 Results
 -------
 
-Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents and plots only.
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents, plots, the long benches' time-outs and the shaping deck's solver. The ci-8 run of 3e35aa4 ended with both configurations at SIGNOFF PASS, and its values.csv gives the same results table as the ci run's (written by the generator and compared with diff); it took 7229 s on eight cores and 658.2 CPU-minutes.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -142,6 +142,9 @@ Each figure comes from one of the runs below. The transistor benches run on the 
    * - ci
      - ``.ci/run`` on a clean clone with an empty HOME and CI=true, under ``taskset -c 2-7`` (``signoff run`` on both configurations with six jobs)
      - 629905d
+   * - ci-8
+     - ``.ci/run`` on a clean clone with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so signoff's lock check was N/A there (``signoff lock`` in the work tree passed)
+     - 3e35aa4
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0

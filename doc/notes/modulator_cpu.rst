@@ -247,7 +247,7 @@ from 0.485115 to 0.485675 V/us, so they keep their options too.
 Step control on 2d9c749
 -----------------------
 
-On this session's machine (eight cores at 2.0 GHz) a ``signoff sim`` of the modulator bench at tt did not finish
+On an eight-core 2.0 GHz machine a ``signoff sim`` of the modulator bench at tt did not finish
 within the bench's 40-minute time-out, and the CI run of 2d9c749 ended SIGNOFF FAIL on spec after 6002 s. The
 settings below were tried on 0.9 ms pieces of the modulator deck at tt (signoff's run.sp, stop time and saves
 changed), run side by side in two batches of six, CPU from /usr/bin/time. CPU is given as a ratio to the reference

@@ -19,6 +19,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | run | command | commit |
 |---|---|---|
 | ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | 629905d |
+| ci-8 | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so its lock check was N/A (`signoff lock` in the work tree passed) | 3e35aa4 |
 
 | row (bench) | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -74,9 +75,11 @@ Almost all of CI's time goes to the three long transistor decks (modulator at th
 | wake-up deck, timepoints a converting cycle | 376 at tt, 378 at slow, 368 at fast | ci |
 | ci run, wall time on six cores | 4259 s (71 minutes) | ci |
 | ci run, CPU of the process tree | 353.1 CPU-minutes | ci |
+| ci-8 run, wall time on eight cores | 7229 s (120.5 minutes; spec 6466 s, faults 706 s) | ci-8 |
+| ci-8 run, CPU of the process tree | 658.2 CPU-minutes | ci-8 |
 | clean-clone run pinned to two cores | stopped after 104 minutes with 16 of the 141 bench runs of `klover_sigma.toml` done (the model and noise benches, the modulator at three corners, the wake-up deck and two agreement runs); at least 177 minutes in all (353.1 CPU-minutes over two cores) | pinned |
 
-The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control one of its held latches flipped (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`.
+The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control one of its held latches flipped (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 run, on a slower machine, shows that eight cores are not enough there either: its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) take two waves. Its values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff).
 
 ## Open items
 
