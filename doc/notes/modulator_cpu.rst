@@ -251,7 +251,7 @@ On an eight-core 2.0 GHz machine a ``signoff sim`` of the modulator bench at tt 
 within the bench's 40-minute time-out, and the CI run of 2d9c749 ended SIGNOFF FAIL on spec after 6002 s. The
 settings below were tried on 0.9 ms pieces of the modulator deck at tt (signoff's run.sp, stop time and saves
 changed), run side by side in two batches of six, CPU from /usr/bin/time. CPU is given as a ratio to the reference
-of the same batch (576 and 642 CPU-s). The result compares the bits, v1 and v2 at every P1 edge with the reference.
+of the same batch (576 and 642 CPU-s). The result compares the bits, v1 and v2 at one CLK edge of every fast cycle with the reference.
 
 .. list-table::
    :header-rows: 1
