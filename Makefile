@@ -9,7 +9,7 @@ CROSSING_CORNERS := fast_low_supply slow_high_supply slow_low_passives fast_high
 CROSSING_BENCHES := bias loop1 headroom switches noise loop2 comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-.PHONY: deps sim wakeup check test signoff coefficients crossings layout picture model-parameters model-runs logic flow
+.PHONY: deps sim wakeup check test signoff coefficients crossings layout layout-rules picture model-parameters model-runs logic flow
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,13 +30,17 @@ test: deps
 layout:
 	$(LAYOUT_PYTHON) layout/ks_integrator1.py build/layout/ks_integrator1.gds
 
+# licon.8 and licon.15 of the kit's full deck, which signoff's DRC does not run (klover/layout_rules.py)
+layout-rules: deps layout
+	$(PYTHON) -m klover.layout_rules build/layout/ks_integrator1.gds build/layout_rules
+
 picture: layout
 	klayout -zz -rd gds=build/layout/ks_integrator1.gds -rd png=doc/ks_integrator1_layout.png -r layout/picture.py
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test layout-rules signoff
 
 coefficients: deps
 	$(PYTHON) -m klover.coefficients

@@ -158,7 +158,7 @@ Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of `
 
 The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
-The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's KLayout deck and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
+The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc) and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. Those two decks do not hold the poly contacts to licon.8 and licon.15; ``make layout-rules``, which ``make check`` runs, takes them from the kit's full deck (sky130A.lydrc) and finds no marker. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
 
 .. figure:: modulator_tt.png
 

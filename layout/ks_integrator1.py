@@ -461,7 +461,7 @@ for k, (left, right) in enumerate(BARS):
     box("poly", x, y - 0.175, x + 89.16, y + 0.175)
     box("polyres", x + 2.08, y - 0.175, x + 87.08, y + 0.175)
     box("npc", x - 0.095, y - 0.27, x + 89.255, y + 0.27)
-    for end in (x, x + 87.08):
+    for end in (x, x + 87.0):  # mirrored heads: the 0.19/2.0 licon meets the body, 0.08 of poly beyond it
         box("licon", end + 0.08, y - 0.095, end + 2.08, y + 0.095)
         box("li", end, y - 0.175, end + 2.16, y + 0.175)
         for m in range(5):

@@ -59,9 +59,12 @@ Results
 -------
 
 All figures come from ``.ci/run`` on a clean clone of commit 3df0f7f, after the loads and replica were widened to
-8/20 and XDE to 4/16 (see the OTA 1 notes). DRC is clean in the kit's KLayout deck and in Magic's full rules,
-netgen matches the layout with circuits/ks_integrator1.sp and circuits/ks_ota1.sp, and the planted fault (one unit
-of DAC cap A typed as B in the map) is caught by LVS.
+8/20 and XDE to 4/16 (see the OTA 1 notes). DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc, the
+one that signoff runs) and in Magic's full rules, netgen matches the layout with circuits/ks_integrator1.sp and circuits/ks_ota1.sp, and the planted fault (one unit
+of DAC cap A typed as B in the map) is caught by LVS. Neither deck holds the poly contacts to licon.8 (poly
+enclosure of licon, 0.05 um) or licon.15 (npc enclosure, 0.1 um); ``make layout-rules`` takes those two rules from
+the kit's full deck, sky130A.lydrc, and finds no marker in the layout that the script draws. Each resistor end is a
+2.08 um head whose 0.19 by 2.0 um licon meets the body, with 0.08 um of poly and 0.175 um of npc beyond it.
 
 ==================================  ==========  ==========  ==========  ============
 figure                              tt          slow        fast        limit

@@ -103,8 +103,9 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
 
     make sim          # the whole modulator at tt: prints its figures and writes build/modulator_tt.png
     make wakeup       # the wakeup bench at tt and the plot doc/wakeup_tt.png
-    make check        # unit tests, then signoff run on each configuration in signoff/
+    make check        # unit tests, the layout rules below, then signoff run on each configuration in signoff/
     make layout       # draws ks_integrator1 into build/layout/ks_integrator1.gds
+    make layout-rules # licon.8 and licon.15 of the kit's full KLayout deck on the drawn ks_integrator1
     make picture      # the layout plot doc/ks_integrator1_layout.png
     make crossings    # the shortest bench of each block at the corner crossings, written to doc/crossings.rst
     make logic        # the decimator's self-checking Icarus bench, in build/logic
@@ -112,7 +113,7 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
     make model-parameters  # the model bench at tt and fast, its parameter sets copied to doc/
     make model-runs   # long model runs on doc/model_parameters_fast.json, written to doc/model_runs.rst
 
-Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
+Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. signoff checks a drawn cell with the kit's manufacturing KLayout deck (sky130A_mr.drc) and Magic's rules, and neither holds a poly contact to licon.8 (poly enclosure, 0.05 um) or licon.15 (npc enclosure, 0.1 um; the manufacturing deck has an npc rule only inside areaid:core); `make layout-rules` runs a copy of the kit's full deck (sky130A.lydrc), written outside the project with only its front-end rules on, and fails on any marker of those two rules. Its other front-end rules are not judged (`signoff/pending`, `drc_poly_contact_rules`). `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
 ## Layout of the repository
 
@@ -120,7 +121,7 @@ Each of these targets installs the Python packages that it needs (`requirements.
 |---|---|
 | circuits/ | one subcircuit a file: ks_bias, ks_ota1, ks_integrator1, ks_ota2, ks_integrator2, ks_comparator, ks_clocks and the top level ks_modulator |
 | benches/ | ngspice decks run by signoff at each corner |
-| klover/ | measurement code (bit means, wake-up strobes, noise terms, SNDR), the command benches (noise, referral, model, agreement, logic, flow), the model's runner and the coefficient script |
+| klover/ | measurement code (bit means, wake-up strobes, noise terms, SNDR), the command benches (noise, referral, model, agreement, logic, flow), the model's runner, the coefficient script and the poly-contact rules that signoff's DRC does not run |
 | layout/ | the klayout.db script that draws ks_integrator1, and its plot script |
 | signoff/ | the configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings, which includes signoff/klover_sigma.toml |
