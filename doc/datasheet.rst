@@ -130,7 +130,7 @@ The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors an
 Results
 -------
 
-Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents, plots, the long benches' time-outs and the shaping deck's solver. The ci-8 run of 3e35aa4 ended with both configurations at SIGNOFF PASS, and its values.csv gives the same results table as the ci run's (written by the generator and compared with diff); it took 7229 s on eight cores and 658.2 CPU-minutes.
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents, plots, the long benches' time-outs, the shaping deck's solver and, in 00874a2, the resistor heads of the drawn ks_integrator1, which move its extraction by 0.012 fF on one node. The ci-8 run of 3e35aa4 ended with both configurations at SIGNOFF PASS, and its values.csv gives the same results table as the ci run's (written by the generator and compared with diff); it took 7229 s on eight cores and 658.2 CPU-minutes.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -145,6 +145,9 @@ Each figure comes from one of the runs below. The transistor benches run on the 
    * - ci-8
      - ``.ci/run`` on a clean clone with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so signoff's lock check was N/A there (``signoff lock`` in the work tree passed)
      - 3e35aa4
+   * - ci-21
+     - ``.ci/run`` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine: ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on ``model_agreement`` at slow (below)
+     - 00874a2
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0
@@ -336,7 +339,7 @@ input (ci)  tt: transistors,     slow: transistors,   fast: transistors,
 +0.01 V     0.50839, 0.50838     0.50838, 0.50837     0.50837, 0.50843
 ==========  ===================  ===================  ===================
 
-``model_agreement`` is the largest difference at each corner: 0.00064 at tt, 0.00055 at slow and 0.00075 at fast (ci), against at most 0.01.
+``model_agreement`` is the largest difference at each corner: 0.00064 at tt, 0.00055 at slow and 0.00075 at fast (ci), against at most 0.01. The ci-21 run of 00874a2 missed it at slow, 0.01536 (0.27639 against 0.29176 at -0.25 V): in one slow cycle the toggle latch of the mismatch shaping changed state with its D at the cycle-B decision while its gate was held low, and the select of the cap that holds y[2k] turned from -1 to +1 in B,P1. The cause in the simulator or the cell is not settled and the fault is not repaired (README, Known issues).
 
 A corrected mean follows from integrator 1's charge balance alone, so the bench also compares the loop's dynamics in the same windows, read where integrator 2 and the comparator sample them: the rms of v1 and the mean step of v2 (model over transistors, less one) and the mean of v2 (difference over the 0.6 V reference). ``model_dynamics`` takes the largest magnitude of the three and allows 0.11. With Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model gives at least 0.56, 0.150 and 0.188 against the correct model, and 0.57, 0.158 and 0.203 against the transistor records of commit 090b2cc, while the correct model stays within 0.076 over 20 seeds (``doc/notes/model.rst``).
 
@@ -411,3 +414,5 @@ Open items
      - The first integrator's summing nodes are routed unlike each other, and its capacitor map is not checked from the GDS.
    * - ``wakeup_release_on_clock_edge``, ``architecture_bench_table``
      - The wake-up deck releases PD on a clock edge, and the plan's bench table lacks the referral bench and the dynamics figure.
+   * - ``drc_poly_contact_rules``
+     - signoff's DRC does not hold poly contacts to licon.8 and licon.15; ``make layout-rules`` takes them from the kit's full deck. That deck's other rules are not judged.

@@ -315,3 +315,29 @@ against 376.
 
 The time-outs of the modulator, agreement and wake-up benches are now 90, 90 and 45 minutes. They are not budgets:
 the budget stays the count of timepoints.
+
+A held latch at the default step control (ci-21 run of 00874a2)
+----------------------------------------------------------------
+
+The agreement deck at slow missed mean_difference, 0.01536 against 0.01, in the clean-clone ci-21 run of 00874a2:
+one slow cycle of the window at -0.25 V stepped integrator 1 by 240 mV more than its bits give. The deck of that
+run, rerun alone with signoff's start-up file (``SPICE_USERINIT_DIR`` on its ``.spiceinit``, which sets
+``ngbehavior=hsa``), took the same 77,570 accepted timepoints and gave the same error, and so did a copy that saves
+nodes of the clock block; without that start-up file ngspice took 77,638 timepoints and the window was clean. From
+the saved nodes (times in us, each the crossing of half the supply):
+
+================================  ============================================================================
+node                              what it did
+================================  ============================================================================
+Y                                 fell at 2218.7714 (cycle A, v2 = -47 mV), rose at 2234.3967 (cycle B, +32 mV)
+toggle_gate                       low from 2218.7515 to 2242.2125 (CYCLE_A high until 2234.4030, then P2B high)
+toggle (dlrtp_1, D toggle_next)   fell at 2234.3954 with Y rising, its gate low
+first_on_a                        low from 2218.7744 to 2250.0246, as it should be
+first_bit                         rose at 2234.3957, following toggle
+DBN, DBP                          DBN fell at 2234.3960 and DBP rose at 2234.3985, inside B,P1
+================================  ============================================================================
+
+So the toggle latch followed its D while closed, and the cap that holds y[2k] took +1 for -1. This is the flip
+that trtol = 20 showed at tt. It was not settled whether the step control or the cell's coupling from D causes it,
+and nothing was changed: a latch whose D stays still while it is closed, or an integration method that damps
+the trapezoidal ringing (Gear cost 1.33 times the CPU above), are the next things to try.

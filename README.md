@@ -20,6 +20,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 |---|---|---|
 | ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | 629905d |
 | ci-8 | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so its lock check was N/A (`signoff lock` in the work tree passed) | 3e35aa4 |
+| ci-21 | `.ci/run` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on model_agreement at slow (see Known issues) | 00874a2 |
 
 | row (bench) | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -84,6 +85,10 @@ The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, who
 ## Open items
 
 `signoff/pending` lists every row, part and fault that is not met or not built, with its reason, and `.ci/run` prints it. No binding row stands in it. The datasheet's last section summarises it.
+
+### Known issues
+
+- **model_agreement at slow, ci-21 run (00874a2): 0.01536 against at most 0.01.** The run's klover_sigma ended SIGNOFF FAIL on this row alone (56 of 57 spec items passed; tt 0.000645, fast 0.000752; faults 3 of 3). In the window at -0.25 V the transistors' corrected mean is 0.27639 against the model's 0.29176, because in one slow cycle integrator 1 stepped 240 mV beyond what its two bits give, twice the step of one DAC cap. The deck rerun alone with signoff's start-up file (`ngbehavior=hsa`) gives the same 77,570 timepoints and the same error, with more nodes saved too; without that file ngspice took 77,638 timepoints and the window was clean. Those nodes show the cause: at the cycle-B decision Y rose and the toggle latch of the mismatch shaping (sky130_fd_sc_hd__dlrtp_1 in circuits/ks_clocks.sp) changed state with its D while its gate (toggle_gate) was held low by CYCLE_A, clock and P2B; first_bit then turned, and the select of the cap that holds y[2k] went from -1 to +1 inside B,P1. It is the held-latch flip at a comparator decision that trtol 20 showed at tt (`doc/notes/modulator_cpu.rst`). Whether it is the simulator's step control or the cell was not settled, and it is not repaired. The row is not in `signoff/pending`, because it was met before and a met row fails CI when missed. The 629905d and 3e35aa4 runs passed it (0.00055 at slow); the redrawn resistor heads of 00874a2 changed the extraction by 0.012 fF on one node and moved the record.
 
 ## Pins
 
