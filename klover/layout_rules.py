@@ -10,11 +10,12 @@ counts the markers of those two rules. The other front-end rules of that deck ar
 """
 import os
 import re
-import subprocess
 import sys
 import tempfile
 import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from klover import flow
 
 RULES = ("licon.8", "licon.15")
 SWITCHES = {"FEOL": "true", "BEOL": "false", "OFFGRID": "false"}
@@ -71,13 +72,10 @@ def run(gds, folder):
     if report.exists():
         report.unlink()
     try:
-        done = subprocess.run(["klayout", "-b", "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}",
-                               "-r", str(deck)], capture_output=True, text=True, timeout=TIME_LIMIT)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        flow.run(["klayout", "-b", "-rd", f"input={gds.resolve()}", "-rd", f"report={report.resolve()}", "-r", str(deck)],
+                 log, TIME_LIMIT)
+    except flow.FlowError as error:
         raise RuleError(f"klayout did not finish: {error}") from error
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuleError(f"klayout ended with {done.returncode}; see {log}")
     return markers(report)
 
 
