@@ -95,12 +95,25 @@ xd2nb D2N VSS VSS VDD VDD D2NB sky130_fd_sc_hd__inv_1 ; pmos half after the nmos
 * toggle high names cap B. In A,P1 first_on_a = y xnor toggle puts +1 on the cap the toggle does not name
 * and -1 on the cap it names. In B,P2 the toggle takes first_on_a xnor y[2k+1], which changes it only after
 * an unequal pair, so it holds from A,P1 to the end of B,P1 and first_bit gives y[2k] back in cycle B.
-xfirst_gate P1 next_a VSS VSS VDD VDD first_gate sky130_fd_sc_hd__nand2_1 ; A,P1 only
+* Both latches are gated NAND pairs whose state nodes are gate outputs loaded with 34 fF MIM caps, like the
+* comparator's outputs. A kit latch holds its state on nodes of a few fF, which ngspice let turn within one
+* step as the comparator decided (C.VDD below its 10 fC charge tolerance); 55 fC of swing is seen by the step
+* control and needs more current than a nand2_1 gives in a fraction of a ns.
+xfirst_set first_next P1 next_a VSS VSS VDD VDD first_set_b sky130_fd_sc_hd__nand3_1 ; A,P1 only, low to set first_on_a
+xfirst_clear first_set_b P1 next_a VSS VSS VDD VDD first_clear_b sky130_fd_sc_hd__nand3_1 ; A,P1 only, low to set first_on_b; lags set_b so a closing gate cannot glitch it
+xfirst_a first_set_b first_on_b VSS VSS VDD VDD first_on_a sky130_fd_sc_hd__nand2_1 ; state node, closes at the end of A,P1, long before y changes
+xfirst_b first_clear_b first_on_a VSS VSS VDD VDD first_on_b sky130_fd_sc_hd__nand2_1 ; state node, complement
+xfirst_a_cap first_on_a VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, 0.8 ns from first_set_b at slow (clocks bench)
+xfirst_b_cap first_on_b VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches first_a_cap
 xfirst_next Y toggle VSS VSS VDD VDD first_next sky130_fd_sc_hd__xnor2_1 ; cap of y[2k] before it is held
-xfirst first_next first_gate VSS VSS VDD VDD first_on_a first_on_b sky130_fd_sc_hd__dlxbn_1 ; closes at the end of A,P1, long before y changes
 xtoggle_gate CYCLE_A clock P2B VSS VSS VDD VDD toggle_gate sky130_fd_sc_hd__nor3_1 ; B,P2 up to the clock edge, before the next decision
 xtoggle_next first_on_a Y VSS VSS VDD VDD toggle_next sky130_fd_sc_hd__xnor2_1 ; flips the toggle on an unequal pair
-xtoggle toggle_next toggle_gate RSTB VSS VSS VDD VDD toggle sky130_fd_sc_hd__dlrtp_1 ; names cap A from reset
+xtoggle_set toggle_next toggle_gate RSTB VSS VSS VDD VDD toggle_set_b sky130_fd_sc_hd__nand3_1 ; B,P2 only, low to set the toggle; held high in reset
+xtoggle_clear toggle_set_b toggle_gate VSS VSS VDD VDD toggle_clear_b sky130_fd_sc_hd__nand2_1 ; B,P2 only, low to clear it; lags set_b
+xtoggle toggle_set_b toggle_b VSS VSS VDD VDD toggle sky130_fd_sc_hd__nand2_1 ; state node, names cap A from reset
+xtoggle_hold toggle_clear_b toggle RSTB VSS VSS VDD VDD toggle_b sky130_fd_sc_hd__nand3_1 ; state node, complement, high in reset
+xtoggle_cap toggle VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, as first_a_cap
+xtoggle_b_cap toggle_b VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; matches toggle_cap
 xfirst_bit first_on_a toggle VSS VSS VDD VDD first_bit sky130_fd_sc_hd__xnor2_1 ; y[2k], also while y[2k+1] is on Y
 xfirst_bit_b first_bit VSS VSS VDD VDD first_bit_b sky130_fd_sc_hd__inv_1 ; complement for the other select
 

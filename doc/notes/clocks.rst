@@ -62,21 +62,35 @@ until then, while P1, P1E, P2 and P2E run through the wake count between nodes t
 Mismatch shaping and DAC selects
 --------------------------------
 
-A toggle latch records which cap last took the +1 of an unequal pair. In A,P1 a latch transparent on first_gate (P1
-and the next-cycle flag) stores y[2k] xnor toggle, which names the cap of y[2k]. In B,P2 the toggle takes that value
-xnor y[2k+1], which changes it only after an unequal pair. The select of the cap for y[2k] rises in A,P1 and is held
+A toggle latch records which cap last took the +1 of an unequal pair. In A,P1 a latch transparent on P1 and the
+next-cycle flag stores y[2k] xnor toggle, which names the cap of y[2k]. In B,P2 the toggle takes that value xnor
+y[2k+1], which changes it only after an unequal pair. The select of the cap for y[2k] rises in A,P1 and is held
 through A,P2 and B,P1 by the window p1_late or CYCLE_A, and the other cap's select rises in B,P1. Both fall at the end
 of B,P1, after S1E, so both caps are bottom-plate sampled (see the integrator 1 notes).
+
+Both shaping latches are gated NAND pairs: a set gate (nand3 of D and the gate terms), a clear gate fed by the set
+gate, and two cross-coupled NAND gates whose outputs are the state. Each state node carries a 34 fF MIM cap, as the
+comparator's outputs do. The toggle's set gate and its complement state gate also take RSTB, so reset names cap A.
+From the set gate to first_on_a takes 0.8 ns at slow (clocks bench with the latch nodes saved), far inside the
+microseconds between a latch's closing and the next change of its data.
 
 Kit latches in long steps
 -------------------------
 
-ngspice estimates its step error from device charge, so a kit cell's small internal nodes can change state inside one
-long step. With toggle flip-flops at reltol 1e-3 the shaping flop took its D input on 18 of 18 falling edges, and a
+ngspice estimates its step error from device charge with a floor of 1e-14 C (chgtol), more than the whole swing
+charge of a kit cell's internal node, so such a node can change state inside one long step without the step being
+rejected. With toggle flip-flops at reltol 1e-3 the shaping flop took its D input on 18 of 18 falling edges, and a
 latch counter on a one-gate non-overlap pair miscounted. For this reason no toggle flip-flop is used, every latch
 input changes only while the latch is closed, and the latches of the flags and the counter sit on phase windows that
 are nanoseconds apart. The same effect makes a straight 50 ns CLK ramp flip the synchroniser in simulation (see the
 slow-edge note), which the slow-edge testbench avoids by building the ramp from short steps.
+
+The shaping latches sit next to the comparator, whose decision is the hardest step of the cycle for the solver. As
+kit latches (dlxbn_1 and dlrtp_1) they lost a held state within one step as the comparator decided, at the default
+step control in the agreement deck at slow and at trtol 20 and 40 in the modulator deck; the select of the cap that
+held y[2k] then turned in B,P1 and integrator 1 took 240 mV too much. Their state nodes are now gate outputs with
+34 fF each, 55 fC of swing, which the step control sees and which a nand2_1 cannot move within a fraction of a ns.
+The comparison of the two latch designs is in the modulator CPU notes.
 
 Testbenches
 -----------

@@ -316,28 +316,55 @@ against 376.
 The time-outs of the modulator, agreement and wake-up benches are now 90, 90 and 45 minutes. They are not budgets:
 the budget stays the count of timepoints.
 
-A held latch at the default step control (ci-21 run of 00874a2)
-----------------------------------------------------------------
+Shaping latches at a comparator decision
+----------------------------------------
 
-The agreement deck at slow missed mean_difference, 0.01536 against 0.01, in the clean-clone ci-21 run of 00874a2:
-one slow cycle of the window at -0.25 V stepped integrator 1 by 240 mV more than its bits give. The deck of that
-run, rerun alone with signoff's start-up file (``SPICE_USERINIT_DIR`` on its ``.spiceinit``, which sets
-``ngbehavior=hsa``), took the same 77,570 accepted timepoints and gave the same error, and so did a copy that saves
-nodes of the clock block; without that start-up file ngspice took 77,638 timepoints and the window was clean. From
-the saved nodes (times in us, each the crossing of half the supply):
+Failure: the clean-clone ci-21 run of 00874a2 missed mean_difference at slow, 0.01536 against 0.01. In one slow
+cycle of the window at -0.25 V integrator 1 stepped 240 mV more than its bits give. That run's agreement deck, rerun
+alone with signoff's start-up file (``SPICE_USERINIT_DIR`` on its ``.spiceinit``, which sets ``ngbehavior=hsa``),
+gave the same 77,570 accepted timepoints and the same error, with the clock block's nodes saved. At 2234.395 us, as
+the comparator began its cycle-B decision and 1.5 ns before Y moved, the shaping toggle (then a dlrtp_1, its gate
+held low by CYCLE_A since A,P1 and its D unchanged) fell from 1.62 V to 0.12 V within one 0.45 ns step. first_bit
+followed, and the select of the cap that held y[2k] turned from -1 to +1 inside B,P1.
 
-================================  ============================================================================
-node                              what it did
-================================  ============================================================================
-Y                                 fell at 2218.7714 (cycle A, v2 = -47 mV), rose at 2234.3967 (cycle B, +32 mV)
-toggle_gate                       low from 2218.7515 to 2242.2125 (CYCLE_A high until 2234.4030, then P2B high)
-toggle (dlrtp_1, D toggle_next)   fell at 2234.3954 with Y rising, its gate low
-first_on_a                        low from 2218.7744 to 2250.0246, as it should be
-first_bit                         rose at 2234.3957, following toggle
-DBN, DBP                          DBN fell at 2234.3960 and DBP rose at 2234.3985, inside B,P1
-================================  ============================================================================
+Cause: the kit latch holds its state on internal nodes of a few fF. Their whole swing charge is below ngspice's
+charge tolerance of 1e-14 C, so the step control does not see them turn, and in the comparator's decision the solver
+settled the held latch in its other state.
 
-So the toggle latch followed its D while closed, and the cap that holds y[2k] took +1 for -1. This is the flip
-that trtol = 20 showed at tt. It was not settled whether the step control or the cell's coupling from D causes it,
-and nothing was changed: a latch whose D stays still while it is closed, or an integration method that damps
-the trapezoidal ringing (Gear cost 1.33 times the CPU above), are the next things to try.
+Fix (circuits/ks_clocks.sp): both shaping latches are gated NAND pairs whose state nodes are gate outputs with a
+34 fF MIM cap each (see the clock notes). Side by side on 0.9 ms copies of the modulator deck at tt (the ci-21
+run's deck with its clock block swapped, run with signoff's start-up file, one thread each, held-latch changes
+counted from the saved latch, gate and P1 nodes after RST falls):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Shaping latches
+     - Accepted
+     - CPU-s
+     - Held-latch changes
+   * - klu trtol=20
+     - kit dlxbn_1 and dlrtp_1
+     - 12,227
+     - 613
+     - 3 (toggle, at 320.33, 484.38 and 789.08 us)
+   * - klu trtol=20
+     - NAND pairs with 34 fF
+     - 12,390
+     - 613
+     - 0
+   * - klu bypass=1 trtol=40
+     - kit dlxbn_1 and dlrtp_1
+     - 8,383
+     - 319
+     - 3 (first_on_a, at 367.20, 460.95 and 820.32 us)
+   * - klu bypass=1 trtol=40
+     - NAND pairs with 34 fF
+     - 8,378
+     - 323
+     - 0
+
+In both trtol = 20 runs RST fell at 265.6 us, one fast cycle before the 281.3 us of the trtol = 40 runs and of the
+default step control. That was not traced to a cell; the synchroniser and the wake counter are still kit cells, and
+the long decks keep the default trtol.
