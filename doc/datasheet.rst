@@ -130,7 +130,7 @@ The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors an
 Results
 -------
 
-Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. Commits after the ci commit change documents, plots, the long benches' time-outs, the shaping deck's solver and, in 00874a2, the resistor heads of the drawn ks_integrator1, which move its extraction by 0.012 fF on one node. The ci-8 run of 3e35aa4 ended with both configurations at SIGNOFF PASS, and its values.csv gives the same results table as the ci run's (written by the generator and compared with diff); it took 7229 s on eight cores and 658.2 CPU-minutes.
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The table of rows and the agreement tables come from the ci-22 run of b9de9d6, the design as it stands. Figures marked ci come from 629905d, whose circuits differ in two places: the two latches of the mismatch shaping in ks_clocks were kit latches (dlxbn_1 and dlrtp_1), and the resistor heads of the drawn ks_integrator1 were drawn before 00874a2, which moved its extraction by 0.012 fF on one node. Every row lies on the same side of its limit in both runs. Of the specification's rows only model_agreement and the last digit of powerdown_current differ; the project's summing-node, wake-up, DAC-step, window and clock figures moved within their limits (the two runs' results tables compared row by row).
 
 .. list-table:: Runs
    :header-rows: 1
@@ -146,8 +146,11 @@ Each figure comes from one of the runs below. The transistor benches run on the 
      - ``.ci/run`` on a clean clone with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so signoff's lock check was N/A there (``signoff lock`` in the work tree passed)
      - 3e35aa4
    * - ci-21
-     - ``.ci/run`` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine: ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on ``model_agreement`` at slow (below)
+     - ``.ci/run`` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine: ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on ``model_agreement`` at slow (0.01536), from a held shaping latch that changed state (see the agreement section)
      - 00874a2
+   * - ci-22
+     - the same as ci-21: exit 0, klover_sigma SIGNOFF PASS (spec 57 of 57 in 6320 s, faults 3 of 3 in 1131 s) and ks_integrator1 SIGNOFF PASS, 7559 s of wall time and 640.5 CPU-minutes of process-tree CPU
+     - b9de9d6
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0
@@ -155,13 +158,13 @@ Each figure comes from one of the runs below. The transistor benches run on the 
      - each patch of ``tests/faults/`` applied to a copy of the tree, then the bench that catches it, for the figures with the fault
      - 45358cb, 65c8ba6
 
-Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of ``signoff/klover_sigma.toml`` (the project's own, marked project) is given below with the value of the ci run at each corner that the row judges. A row judged at one corner has an empty cell at the others, and a mismatch row gives its samples' range and statistic. The table is written by ``python3 -m klover.results_table`` from the ci run's ``spec/values.csv`` and is not edited by hand. Rows that stand in ``signoff/pending`` and have no value are left out.
+Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of ``signoff/klover_sigma.toml`` (the project's own, marked project) is given below with the value of the ci-22 run at each corner that the row judges. A row judged at one corner has an empty cell at the others, and a mismatch row gives its samples' range and statistic. The table is written by ``python3 -m klover.results_table`` from the ci-22 run's ``spec/values.csv`` and is not edited by hand. Rows that stand in ``signoff/pending`` and have no value are left out.
 
 .. include:: results.rst
 
 The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
-The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci run: DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc) and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. Those two decks do not hold the poly contacts to licon.8 and licon.15; ``make layout-rules``, which ``make check`` runs, takes them from the kit's full deck (sky130A.lydrc) and finds no marker. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
+The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci and ci-22 runs: DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc) and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. Those two decks do not hold the poly contacts to licon.8 and licon.15; ``make layout-rules``, which ``make check`` runs, takes them from the kit's full deck (sky130A.lydrc) and finds no marker. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
 
 .. figure:: modulator_tt.png
 
@@ -331,25 +334,25 @@ Agreement of model and transistors
 The agreement bench runs one transistor transient of 3.38 ms at each corner, in which the input steps between three windows of 32 slow cycles each, and the model with the same steps. Each bit mean is corrected by the change of u1 across its window.
 
 ==========  ===================  ===================  ===================
-input (ci)  tt: transistors,     slow: transistors,   fast: transistors,
-            model                model                model
+input       tt: transistors,     slow: transistors,   fast: transistors,
+(ci-22)     model                model                model
 ==========  ===================  ===================  ===================
-+0.3 V      0.74942, 0.75006     0.74951, 0.75006     0.74932, 0.75007
--0.25 V     0.29205, 0.29176     0.29202, 0.29176     0.29207, 0.29177
-+0.01 V     0.50839, 0.50838     0.50838, 0.50837     0.50837, 0.50843
++0.3 V      0.74940, 0.75006     0.74951, 0.75006     0.74932, 0.75007
+-0.25 V     0.29205, 0.29176     0.29203, 0.29176     0.29208, 0.29177
++0.01 V     0.50837, 0.50838     0.50839, 0.50837     0.50837, 0.50843
 ==========  ===================  ===================  ===================
 
-``model_agreement`` is the largest difference at each corner: 0.00064 at tt, 0.00055 at slow and 0.00075 at fast (ci), against at most 0.01. The ci-21 run of 00874a2 missed it at slow, 0.01536 (0.27639 against 0.29176 at -0.25 V): in one slow cycle the toggle latch of the mismatch shaping changed state with its D at the cycle-B decision while its gate was held low, and the select of the cap that holds y[2k] turned from -1 to +1 in B,P1. The cause in the simulator or the cell is not settled and the fault is not repaired (README, Known issues).
+``model_agreement`` is the largest difference at each corner: 0.00066 at tt, 0.00054 at slow and 0.00075 at fast (ci-22), against at most 0.01. The two latches of the mismatch shaping are gated NAND pairs with 34 fF on each state node; as kit latches the toggle once changed its held state at a comparator decision in this deck at slow (ci-21 run of 00874a2, 0.01536), see ``doc/notes/modulator_cpu.rst``.
 
 A corrected mean follows from integrator 1's charge balance alone, so the bench also compares the loop's dynamics in the same windows, read where integrator 2 and the comparator sample them: the rms of v1 and the mean step of v2 (model over transistors, less one) and the mean of v2 (difference over the 0.6 V reference). ``model_dynamics`` takes the largest magnitude of the three and allows 0.11. With Cs2 halved, a 100 mV comparator offset or a 5 us OTA2 time constant the model gives at least 0.56, 0.150 and 0.188 against the correct model, and 0.57, 0.158 and 0.203 against the transistor records of commit 090b2cc, while the correct model stays within 0.076 over 20 seeds (``doc/notes/model.rst``).
 
 ==================================  ===================  ===================  ===================
-agreement (ci)                      tt                   slow                 fast
+agreement (ci-22)                   tt                   slow                 fast
 ==================================  ===================  ===================  ===================
-rms of v1, transistors and model    149.8, 141.7 mV      142.7, 141.5 mV      147.7, 142.4 mV
-mean step of v2                     114.8, 115.1 mV      113.7, 115.1 mV      116.0, 114.7 mV
-mean of v2                          11.7, -2.9 mV        1.2, -3.6 mV         5.0, -0.1 mV
-``dynamics_difference``             0.054                0.012                0.036
+rms of v1, transistors and model    146.3, 141.7 mV      142.7, 141.5 mV      147.7, 142.4 mV
+mean step of v2                     115.5, 115.1 mV      113.7, 115.1 mV      116.1, 114.7 mV
+mean of v2                          18.8, -2.9 mV        2.2, -3.6 mV         4.1, -0.1 mV
+``dynamics_difference``             0.036                0.012                0.036
 ==================================  ===================  ===================  ===================
 
 Decimator logic and flow
@@ -362,7 +365,7 @@ The flow runs the kit's stock OpenROAD flow on sky130hd with OR_SEED = 7 and a 5
 Planted faults
 --------------
 
-Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. In the ci run signoff's faults check caught all three of ``klover_sigma.toml`` and the one of ``ks_integrator1.toml``. The figures in the last column come from that check where it prints them, and otherwise from the hand-faults runs of the runs table, in which each patch was applied to a copy of the tree.
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. In the ci and ci-22 runs signoff's faults check caught all three of ``klover_sigma.toml`` and the one of ``ks_integrator1.toml``. The figures in the last column come from that check where it prints them, and otherwise from the hand-faults runs of the runs table, in which each patch was applied to a copy of the tree.
 
 .. list-table::
    :header-rows: 1

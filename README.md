@@ -20,7 +20,8 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 |---|---|---|
 | ci | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given cores 2 to 7 | 629905d |
 | ci-8 | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so its lock check was N/A (`signoff lock` in the work tree passed) | 3e35aa4 |
-| ci-21 | `.ci/run` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on model_agreement at slow (see Known issues) | 00874a2 |
+| ci-21 | `.ci/run` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on model_agreement at slow (0.01536), from a held shaping latch that changed state (`doc/notes/modulator_cpu.rst`) | 00874a2 |
+| ci-22 | the same as ci-21; exit 0, both configurations SIGNOFF PASS (klover_sigma spec 57 of 57, faults 3 of 3) | b9de9d6 |
 
 | row (bench) | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -30,9 +31,9 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | ota1_gain (`loop1`) |  | 80.41 dB |  | at least 60 dB | extracted |
 | ota1_phase_margin (`loop1`) |  | 92.75 deg |  | at least 60 deg | extracted |
 | supply_current (`modulator`) | 17.02 uA |  |  | at most 60 uA | transistors |
-| powerdown_current (`powerdown`) |  |  | 0.0142 uA | at most 1 uA | transistors, 2 ns CLK edges (slower edges draw more) |
+| powerdown_current (`powerdown`) |  |  | 0.01415 uA | at most 1 uA | transistors, 2 ns CLK edges (slower edges draw more) |
 | wakeup (`wakeup`) | 296.8 us | 296.8 us | 281.1 us | at most 600 us | transistors |
-| model_agreement (`agreement`) | 0.0006413 | 0.0005485 | 0.0007501 | at most 0.01 | transistors and model |
+| model_agreement (`agreement`) | 0.0006618 | 0.0005446 | 0.0007462 | at most 0.01 | transistors and model |
 | function_typical (`modulator`) | 0.7461 |  |  | 0.73 to 0.77 | transistors |
 | function_mismatch (`modulator`) | 0.7461 to 0.75 (3 mismatch samples) |  |  | 0.73 to 0.77 | transistors |
 | loop1_stability (`loop1`) | 85.44 deg | 92.75 deg | 84.69 deg | at least 60 deg | extracted |
@@ -50,7 +51,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | sndr_stretch (`model`) | 73.63 dB | 74.32 dB | 73.24 dB | at least 76 dB, stretch | model |
 | offset (`offset`) | 0.0636 to 3.619 (30 mismatch samples, every one) |  |  | at most 3 mV, stretch | transistors |
 
-The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Both `klover_sigma.toml` and `ks_integrator1.toml` end in SIGNOFF PASS in the ci run, and the four planted faults are caught. The offset row, a stretch row, is missed by 3 of its 30 samples (worst 3.62 mV).
+The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Both `klover_sigma.toml` and `ks_integrator1.toml` end in SIGNOFF PASS in the ci and ci-22 runs, and the four planted faults are caught. The offset row, a stretch row, is missed by 3 of its 30 samples (worst 3.62 mV).
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
@@ -78,6 +79,9 @@ Almost all of CI's time goes to the three long transistor decks (modulator at th
 | ci run, CPU of the process tree | 353.1 CPU-minutes | ci |
 | ci-8 run, wall time on eight cores | 7229 s (120.5 minutes; spec 6466 s, faults 706 s) | ci-8 |
 | ci-8 run, CPU of the process tree | 658.2 CPU-minutes | ci-8 |
+| modulator deck, timepoints a converting cycle | 361.6 at tt, 365.6 at slow, 357.8 at fast | ci-22 |
+| ci-22 run, wall time on eight cores | 7559 s (126 minutes; spec 6320 s, faults 1131 s) | ci-22 |
+| ci-22 run, CPU of the process tree | 640.5 CPU-minutes | ci-22 |
 | clean-clone run pinned to two cores | stopped after 104 minutes with 16 of the 141 bench runs of `klover_sigma.toml` done (the model and noise benches, the modulator at three corners, the wake-up deck and two agreement runs); at least 177 minutes in all (353.1 CPU-minutes over two cores) | pinned |
 
 The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control its kit cells can still lose state: the shaping latches are now NAND pairs with loaded state nodes and held at trtol 20 and 40 in 0.9 ms of the modulator deck, but at trtol 20 RST fell one fast cycle early (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 run, on a slower machine, shows that eight cores are not enough there either: its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) take two waves. Its values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff).
@@ -88,7 +92,7 @@ The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, who
 
 ### Known issues
 
-- **model_agreement at slow, ci-21 run (00874a2): 0.01536 against at most 0.01.** The run's klover_sigma ended SIGNOFF FAIL on this row alone (56 of 57 spec items passed; tt 0.000645, fast 0.000752; faults 3 of 3). In the window at -0.25 V the transistors' corrected mean is 0.27639 against the model's 0.29176, because in one slow cycle integrator 1 stepped 240 mV beyond what its two bits give, twice the step of one DAC cap. The deck rerun alone with signoff's start-up file (`ngbehavior=hsa`) gives the same 77,570 timepoints and the same error, with more nodes saved too; without that file ngspice took 77,638 timepoints and the window was clean. Those nodes show the cause: at the cycle-B decision Y rose and the toggle latch of the mismatch shaping (sky130_fd_sc_hd__dlrtp_1 in circuits/ks_clocks.sp) changed state with its D while its gate (toggle_gate) was held low by CYCLE_A, clock and P2B; first_bit then turned, and the select of the cap that holds y[2k] went from -1 to +1 inside B,P1. It is the held-latch flip at a comparator decision that trtol 20 showed at tt (`doc/notes/modulator_cpu.rst`). Whether it is the simulator's step control or the cell was not settled, and it is not repaired. The row is not in `signoff/pending`, because it was met before and a met row fails CI when missed. The 629905d and 3e35aa4 runs passed it (0.00055 at slow); the redrawn resistor heads of 00874a2 changed the extraction by 0.012 fF on one node and moved the record.
+None stands open. The rule of the kit that signoff's DRC does not hold and that was reported on ks_integrator1, `ks_integrator1:drc:ks_integrator1/licon.15`, is met: `make layout-rules` finds no licon.15 or licon.8 marker (ci-22 run); the deck behind it is in `drc_poly_contact_rules` of `signoff/pending`. The model_agreement miss at slow of the ci-21 run (0.01536) came from a shaping latch of ks_clocks that changed its held state at a comparator decision; the shaping latches are now NAND pairs with 34 fF state nodes, and the ci-22 run gives 0.00054 there (`doc/notes/modulator_cpu.rst`).
 
 ## Pins
 
