@@ -80,17 +80,18 @@ Kit latches in long steps
 ngspice estimates its step error from device charge with a floor of 1e-14 C (chgtol), more than the whole swing
 charge of a kit cell's internal node, so such a node can change state inside one long step without the step being
 rejected. With toggle flip-flops at reltol 1e-3 the shaping flop took its D input on 18 of 18 falling edges, and a
-latch counter on a one-gate non-overlap pair miscounted. For this reason no toggle flip-flop is used, every latch
-input changes only while the latch is closed, and the latches of the flags and the counter sit on phase windows that
-are nanoseconds apart. The same effect makes a straight 50 ns CLK ramp flip the synchroniser in simulation (see the
-slow-edge note), which the slow-edge testbench avoids by building the ramp from short steps.
+latch counter on a one-gate non-overlap pair miscounted. For this reason no toggle flip-flop is used, no latch input
+changes near the edge on which that latch closes, and the latches of the flags and the counter sit on phase windows
+that are nanoseconds apart. The same effect makes a straight 50 ns CLK ramp flip the synchroniser in simulation (see
+the slow-edge note), which the slow-edge testbench avoids by building the ramp from short steps.
 
 The shaping latches sit next to the comparator, whose decision is the hardest step of the cycle for the solver. As
-kit latches (dlxbn_1 and dlrtp_1) they lost a held state within one step as the comparator decided, at the default
-step control in the agreement deck at slow and at trtol 20 and 40 in the modulator deck; the select of the cap that
-held y[2k] then turned in B,P1 and integrator 1 took 240 mV too much. Their state nodes are now gate outputs with
-34 fF each, 55 fC of swing, which the step control sees and which a nand2_1 cannot move within a fraction of a ns.
-The comparison of the two latch designs is in the modulator CPU notes.
+kit latches (dlxbn_1 and dlrtp_1) they lost a held state within one step: the toggle at the default step control in
+the agreement deck at slow as the comparator began its decision, first_on_a at trtol 20 in the modulator deck of an
+earlier commit during a decision, and the toggle at trtol 20 in a 0.9 ms copy of the modulator deck, 6 ns after a
+rising CLK edge. In the first two the select of the cap that held y[2k] turned in B,P1 and integrator 1 took 240 mV
+too much. Their state nodes are now gate outputs with 34 fF each, 55 fC of swing, which the step control sees and
+which a nand2_1 cannot move within a fraction of a ns. The runs behind this are in the modulator CPU notes.
 
 Testbenches
 -----------

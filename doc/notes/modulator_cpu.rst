@@ -332,9 +332,13 @@ charge tolerance of 1e-14 C, so the step control does not see them turn, and in 
 settled the held latch in its other state.
 
 Fix (circuits/ks_clocks.sp): both shaping latches are gated NAND pairs whose state nodes are gate outputs with a
-34 fF MIM cap each (see the clock notes). Side by side on 0.9 ms copies of the modulator deck at tt (the ci-21
-run's deck with its clock block swapped, run with signoff's start-up file, one thread each, held-latch changes
-counted from the saved latch, gate and P1 nodes after RST falls):
+34 fF MIM cap each (see the clock notes). The clean-clone ci-22 run of b9de9d6 gives mean_difference 0.00054 at slow.
+
+Side by side on 0.9 ms copies of the modulator deck at tt (the ci-21 run's deck with its clock block swapped, run
+with signoff's start-up file, one thread each), a change of a shaping latch after RST falls is counted as held when
+no sample within 2 ns of it has the latch's gate open (toggle_gate high for the toggle; for first_on_a, P1 high in a
+pulse that ends with CYCLE_A high) with its data (first_on_a xnor Y for the toggle, Y xnor toggle for first_on_a)
+equal to the new value:
 
 .. list-table::
    :header-rows: 1
@@ -343,28 +347,41 @@ counted from the saved latch, gate and P1 nodes after RST falls):
      - Shaping latches
      - Accepted
      - CPU-s
-     - Held-latch changes
+     - Latch changes
+     - Held changes
+     - CYCLE_A changes away from p1_late
    * - klu trtol=20
      - kit dlxbn_1 and dlrtp_1
      - 12,227
      - 613
-     - 3 (toggle, at 320.33, 484.38 and 789.08 us)
+     - 21
+     - 1 (toggle at 484.381 us, 6 ns after a rising CLK edge and 4.6 ns after its gate closed)
+     - 0
    * - klu trtol=20
      - NAND pairs with 34 fF
      - 12,390
      - 613
+     - 21
+     - 0
      - 0
    * - klu bypass=1 trtol=40
      - kit dlxbn_1 and dlrtp_1
      - 8,383
      - 319
-     - 3 (first_on_a, at 367.20, 460.95 and 820.32 us)
+     - 19
+     - 3 (first_on_a, each in the step in which P1 fell)
+     - 7
    * - klu bypass=1 trtol=40
      - NAND pairs with 34 fF
      - 8,378
      - 323
+     - 18
      - 0
+     - 4
 
-In both trtol = 20 runs RST fell at 265.6 us, one fast cycle before the 281.3 us of the trtol = 40 runs and of the
-default step control. That was not traced to a cell; the synchroniser and the wake counter are still kit cells, and
-the long decks keep the default trtol.
+At trtol = 40 both clock blocks let CYCLE_A, the output of a kit latch (dlrbp_1), change in the step in which P1
+fell, 7.8 us after the p1_late edge at which it belongs, so that setting fails in the cycle flags whatever the
+shaping latches are, and its held-change counts are not a comparison of the two latch designs. In both trtol = 20
+runs RST fell at 265.6 us, one fast cycle before the 281.3 us of the trtol = 40 runs and of the default step
+control; that was not traced to a cell. The synchroniser, the wake counter and the cycle flags are still kit cells,
+and the long decks keep the default trtol.

@@ -84,7 +84,7 @@ Almost all of CI's time goes to the three long transistor decks (modulator at th
 | ci-22 run, CPU of the process tree | 640.5 CPU-minutes | ci-22 |
 | clean-clone run pinned to two cores | stopped after 104 minutes with 16 of the 141 bench runs of `klover_sigma.toml` done (the model and noise benches, the modulator at three corners, the wake-up deck and two agreement runs); at least 177 minutes in all (353.1 CPU-minutes over two cores) | pinned |
 
-The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control its kit cells can still lose state: the shaping latches are now NAND pairs with loaded state nodes and held at trtol 20 and 40 in 0.9 ms of the modulator deck, but at trtol 20 RST fell one fast cycle early (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 run, on a slower machine, shows that eight cores are not enough there either: its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) take two waves. Its values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff).
+The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control its kit cells still lose state: the shaping latches are now NAND pairs with loaded state nodes and kept every held state at trtol 20 and 40 in 0.9 ms of the modulator deck at tt, but there RST fell one fast cycle early at trtol 20, and at trtol 40 the cycle flag (a kit latch) changed in the step in which P1 fell (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 run, on a slower machine, shows that eight cores are not enough there either: its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) take two waves. Its values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff).
 
 ## Open items
 
