@@ -37,8 +37,12 @@ layout-rules: deps layout
 picture: layout
 	klayout -zz -rd gds=build/layout/ks_integrator1.gds -rd png=doc/ks_integrator1_layout.png -r layout/picture.py
 
+# signoff starts its runs in the order of the rows, one a core, so the last of the nine long ones (six modulator,
+# three agreement) would wait for the first to end; one run more than the cores starts it early
+SIGNOFF_CORES ?= $(shell expr $$(nproc) + 1)
+
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_CORES) $$config || status=1; done; exit $$status
 
 check: test layout-rules signoff
 
