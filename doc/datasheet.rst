@@ -130,7 +130,7 @@ The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high resistors an
 Results
 -------
 
-Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The table of rows and the agreement tables come from the ci-22 run of b9de9d6, the design as it stands. Figures marked ci come from 629905d, whose circuits differ in two places: the two latches of the mismatch shaping in ks_clocks were kit latches (dlxbn_1 and dlrtp_1), and the resistor heads of the drawn ks_integrator1 were drawn before 00874a2, which moved its extraction by 0.012 fF on one node. Every row lies on the same side of its limit in both runs. Of the specification's rows only model_agreement and the last digit of powerdown_current differ; the project's summing-node, wake-up, DAC-step, window and clock figures moved within their limits (the two runs' results tables compared row by row).
+Each figure comes from one of the runs below. The transistor benches run on the extracted ks_integrator1 (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The table of rows and the agreement tables come from the ci-22 run of b9de9d6, the design as it stands; the ci-23 run of 835d9ed, which changed only how many runs signoff starts at once, gave the same values. Figures marked ci come from 629905d, whose circuits differ in two places: the two latches of the mismatch shaping in ks_clocks were kit latches (dlxbn_1 and dlrtp_1), and the resistor heads of the drawn ks_integrator1 were drawn before 00874a2, which moved its extraction by 0.012 fF on one node. Every row lies on the same side of its limit in both runs. Of the specification's rows only model_agreement and the last digit of powerdown_current differ; the project's summing-node, wake-up, DAC-step, window and clock figures moved within their limits (the two runs' results tables compared row by row).
 
 .. list-table:: Runs
    :header-rows: 1
@@ -151,6 +151,9 @@ Each figure comes from one of the runs below. The transistor benches run on the 
    * - ci-22
      - the same as ci-21: exit 0, klover_sigma SIGNOFF PASS (spec 57 of 57 in 6320 s, faults 3 of 3 in 1131 s) and ks_integrator1 SIGNOFF PASS, 7559 s of wall time and 640.5 CPU-minutes of process-tree CPU
      - b9de9d6
+   * - ci-23
+     - the same as ci-21, with ``make signoff`` giving signoff nine cores: exit 0, klover_sigma SIGNOFF PASS (spec 57 of 57 in 5869 s, faults 3 of 3 in 415 s) and ks_integrator1 SIGNOFF PASS, 6406 s of wall time and 751.7 CPU-minutes of process-tree CPU; its values.csv equals ci-22's line for line
+     - 835d9ed
    * - model-runs
      - ``make model-runs`` on ``doc/model_parameters_fast.json``, written to ``doc/model_runs.rst``
      - f12b9b0
@@ -164,7 +167,7 @@ Every row of ``signoff/klover_sigma.limits.toml`` (the specification's) and of `
 
 The flow's slow and fast columns are the Liberty views ss_n40C_1v28 (setup) and ff_n40C_1v95 (hold), the kit's slowest and fastest for the decimator's cells. The flow rows are judged once, under the tt corner of the configuration.
 
-The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci and ci-22 runs: DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc) and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. Those two decks do not hold the poly contacts to licon.8 and licon.15; ``make layout-rules``, which ``make check`` runs, takes them from the kit's full deck (sky130A.lydrc) and finds no marker. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
+The configuration of the drawn cell (``signoff/ks_integrator1.toml``) ended in SIGNOFF PASS in the ci, ci-22 and ci-23 runs: DRC is clean in the kit's manufacturing KLayout deck (sky130A_mr.drc) and in Magic, netgen matches the layout, and its phase-margin row (at least 60 deg on the extracted netlist) holds the loop1 figures above. Those two decks do not hold the poly contacts to licon.8 and licon.15; ``make layout-rules``, which ``make check`` runs, takes them from the kit's full deck (sky130A.lydrc) and finds no marker. ``klover_sigma.toml`` ended in SIGNOFF PASS, with the stretch rows printed as notes.
 
 .. figure:: modulator_tt.png
 

@@ -12,6 +12,54 @@ decision switch. In a 0.6 ms piece of the modulator deck at trtol = 40 (with byp
 cycle lay within 50 ns of an edge and about 10 were steps of the 1 us maximum, so a longer maximum step gains
 little. trtol is the lever, and the clock block's latches set its limit.
 
+CI schedule
+-----------
+
+signoff hands its runs to as many workers as it is given cores and starts them in the order of the rows. The
+benches of the first locked rows (model, noise, modulator, wake-up, agreement) go first, and the three mismatch
+samples of the modulator come after the agreement runs. With one worker a core the nine long runs (six modulator,
+three agreement) did not start in one wave. In the ci-22 run the third sample started at 3006 s, when the first
+agreement run ended, and the spec check ended with it at 6320 s. The fault check gives each of the three faults a
+third of the cores, so the toggle fault ran the model bench at its three corners two at a time (1131 s).
+
+``make signoff`` therefore gives signoff one core more than ``nproc`` reports. The extra worker lets the last
+samples start as soon as the wake-up runs end, and each fault gets three cores on eight. No deck, option or row
+changed. A long run now shares the cores for part of its time, so the modulator and agreement time-outs are 150
+minutes. The ci-23 run gave the same values.csv as ci-22, line for line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ci-22 (b9de9d6, ``-j 8``)
+     - ci-23 (835d9ed, ``-j 9``)
+   * - start of the last modulator sample
+     - 3006 s
+     - 1405 s
+   * - spec check
+     - 6320 s
+     - 5869 s
+   * - fault check
+     - 1131 s
+     - 415 s
+   * - whole run, wall time
+     - 7559 s
+     - 6406 s
+   * - whole run, process-tree CPU
+     - 640.5 CPU-minutes
+     - 751.7 CPU-minutes
+   * - modulator at the three corners, wall time of each run
+     - 3206 to 3449 s
+     - 4598 to 4826 s
+   * - shaping deck of the toggle fault, analysis time at each corner
+     - 401 to 431 s
+     - 240 to 263 s
+
+Both runs were on the same eight-core 2.0 GHz machine, with the same decks and accepted timepoints. The CPU that
+they took still moved between them in both directions, as the last two rows show, so the machine's speed changed by
+more than the schedule gained. No schedule ends CI before its CPU is spread over the cores. The whole ci-23 run
+took 45,100 CPU-s, which is over six hours on two cores (``ci_two_cores`` in signoff/pending).
+
 Clock block with RC-timed phases
 --------------------------------
 

@@ -22,6 +22,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | ci-8 | `.ci/run` on a clean clone with an empty HOME and CI=true, signoff given all eight cores of a 2.0 GHz machine; no ../shared lay beside the clone, so its lock check was N/A (`signoff lock` in the work tree passed) | 3e35aa4 |
 | ci-21 | `.ci/run` on a clean clone beside ../shared with an empty HOME and CI=true, on all eight cores of a 2.0 GHz machine; ks_integrator1 SIGNOFF PASS, klover_sigma SIGNOFF FAIL on model_agreement at slow (0.01536), from a held shaping latch that changed state (`doc/notes/modulator_cpu.rst`) | 00874a2 |
 | ci-22 | the same as ci-21; exit 0, both configurations SIGNOFF PASS (klover_sigma spec 57 of 57, faults 3 of 3) | b9de9d6 |
+| ci-23 | the same as ci-21, with `make signoff` giving signoff nine cores; exit 0, both configurations SIGNOFF PASS, the same values.csv as ci-22 | 835d9ed |
 
 | row (bench) | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -51,7 +52,7 @@ The loop gain is g = a1 a2 / b2 = 0.4 x 0.5 / 0.25 = 0.8, chosen by `make coeffi
 | sndr_stretch (`model`) | 73.63 dB | 74.32 dB | 73.24 dB | at least 76 dB, stretch | model |
 | offset (`offset`) | 0.0636 to 3.619 (30 mismatch samples, every one) |  |  | at most 3 mV, stretch | transistors |
 
-The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Both `klover_sigma.toml` and `ks_integrator1.toml` end in SIGNOFF PASS in the ci and ci-22 runs, and the four planted faults are caught. The offset row, a stretch row, is missed by 3 of its 30 samples (worst 3.62 mV).
+The transistor benches run on the extracted first integrator (capacitance only) and on the schematics of the other blocks, with junction areas and estimated wire loads. The noise figure is an estimate from .noise and computed kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. Both `klover_sigma.toml` and `ks_integrator1.toml` end in SIGNOFF PASS in the ci, ci-22 and ci-23 runs, and the four planted faults are caught. The offset row, a stretch row, is missed by 3 of its 30 samples (worst 3.62 mV).
 
 ![v1, v2 and BIT at tt](doc/modulator_tt.png)
 
@@ -82,9 +83,11 @@ Almost all of CI's time goes to the three long transistor decks (modulator at th
 | modulator deck, timepoints a converting cycle | 361.6 at tt, 365.6 at slow, 357.8 at fast | ci-22 |
 | ci-22 run, wall time on eight cores | 7559 s (126 minutes; spec 6320 s, faults 1131 s) | ci-22 |
 | ci-22 run, CPU of the process tree | 640.5 CPU-minutes | ci-22 |
+| ci-23 run, wall time on eight cores | 6406 s (107 minutes; spec 5869 s, faults 415 s) | ci-23 |
+| ci-23 run, CPU of the process tree | 751.7 CPU-minutes | ci-23 |
 | clean-clone run pinned to two cores | stopped after 104 minutes with 16 of the 141 bench runs of `klover_sigma.toml` done (the model and noise benches, the modulator at three corners, the wake-up deck and two agreement runs); at least 177 minutes in all (353.1 CPU-minutes over two cores) | pinned |
 
-The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control its kit cells still lose state: the shaping latches are now NAND pairs with loaded state nodes and kept every held state at trtol 20 and 40 in 0.9 ms of the modulator deck at tt, but there RST fell one fast cycle early at trtol 20, and at trtol 40 the cycle flag (a kit latch) changed in the step in which P1 fell (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 run, on a slower machine, shows that eight cores are not enough there either: its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) take two waves. Its values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff).
+The pinned run is `taskset -c 0,1 bash .ci/run` on a clean clone of b4e1c1f, whose circuits and decks are those of the ci commit, started before the ci run and stopped before it finished. The architecture asks for 150 timepoints a converting cycle and for CI within 120 minutes on two cores, and neither is met: the clock block that takes 50 ns CLK edges and gives a few nanoseconds of non-overlap separates the events of each clock edge, and at a looser step control its kit cells still lose state: the shaping latches are now NAND pairs with loaded state nodes and kept every held state at trtol 20 and 40 in 0.9 ms of the modulator deck at tt, but there RST fell one fast cycle early at trtol 20, and at trtol 40 the cycle flag (a kit latch) changed in the step in which P1 fell (`doc/notes/modulator_cpu.rst`). Both stand in `signoff/pending`. The ci-8 and ci-22 runs, on a slower machine, show that eight cores were not enough there either: signoff starts its runs in the order of the rows, one a core, so its nine runs of about 55 minutes (six of the modulator, three of the agreement bench) took two waves. The ci-8 run's values give the same results table as the ci run (`python3 -m klover.results_table` on its values.csv, compared with diff). `make signoff` now gives signoff one core more than `nproc` reports, so that all nine start in the first wave. The ci-23 run took 6406 s on the machine of ci-22 and gave the same values.csv, but that machine's speed moved between the two runs by about as much as the schedule gained (`doc/notes/modulator_cpu.rst`).
 
 ## Open items
 
@@ -122,7 +125,7 @@ A bit mean of 0.5 + x / 1.2 V is expected for a DC input x. The raw bitstream is
     make model-parameters  # the model bench at tt and fast, its parameter sets copied to doc/
     make model-runs   # long model runs on doc/model_parameters_fast.json, written to doc/model_runs.rst
 
-Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. signoff checks a drawn cell with the kit's manufacturing KLayout deck (sky130A_mr.drc) and Magic's rules, and neither holds a poly contact to licon.8 (poly enclosure, 0.05 um) or licon.15 (npc enclosure, 0.1 um; the manufacturing deck has an npc rule only inside areaid:core); `make layout-rules` runs a copy of the kit's full deck (sky130A.lydrc), written outside the project with only its front-end rules on, and fails on any marker of those two rules. Its other front-end rules are not judged (`signoff/pending`, `drc_poly_contact_rules`). `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
+Each of these targets installs the Python packages that it needs (`requirements.txt`). The project also needs ngspice, KLayout, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A PDK under `$PDK_ROOT` and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`. signoff checks a drawn cell with the kit's manufacturing KLayout deck (sky130A_mr.drc) and Magic's rules, and neither holds a poly contact to licon.8 (poly enclosure, 0.05 um) or licon.15 (npc enclosure, 0.1 um; the manufacturing deck has an npc rule only inside areaid:core); `make layout-rules` runs a copy of the kit's full deck (sky130A.lydrc), written outside the project with only its front-end rules on, and fails on any marker of those two rules. Its other front-end rules are not judged (`signoff/pending`, `drc_poly_contact_rules`). `make check` gives `signoff run` one core more than `nproc` reports (`SIGNOFF_CORES` sets another count), so that its long runs start together. `make coefficients` reruns the loop-coefficient script. `make crossings` is never run by CI, because its configuration (`crossings/klover_sigma_crossings.toml`) lies outside signoff/. It runs two benches at a time and writes doc/crossings.rst even when a run fails, and it exits non-zero when a value is missing.
 
 ## Layout of the repository
 
