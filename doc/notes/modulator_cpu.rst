@@ -57,7 +57,7 @@ minutes. The ci-23 run gave the same values.csv as ci-22, line for line.
 
 Both runs were on the same eight-core 2.0 GHz machine, with the same decks and accepted timepoints. The CPU that
 they took still moved between them in both directions, as the last two rows show, so the machine's speed changed by
-more than the schedule gained. The ninth run does not make the others slower. A 0.2 ms piece of the modulator deck at tt
+more than the schedule gained. In one test a ninth run did not make the others slower. A 0.2 ms piece of the modulator deck at tt
 (signoff's run.sp of ci-22 with the stop time changed, user time of each ngspice) took 84 CPU-s alone, then 109 to
 121 CPU-s in each of eight copies side by side, 114 to 119 CPU-s in each of nine, and 115 CPU-s alone again, all within
 nine minutes. No schedule ends CI before its CPU is spread over the cores. The whole ci-23 run
